@@ -5,8 +5,12 @@
 .include benches/inc/dut.inc
 
 .control
-noise v(vbg) vdda dec 20 10 10meg
+* a summary at every point gives each device's share, for the largest contributors
+noise v(vbg) vdda dec 20 10 10meg 1
 setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_summary.txt all
 * 20 points a decade from 10 Hz: 1 kHz and 10 kHz are points 40 and 60
 let f_1k = real(frequency[40])
 let f_10k = real(frequency[60])

@@ -151,6 +151,79 @@ proc measure::post {script} {
     puts [join $lines \n]
 }
 
+# NOISE CONTRIBUTORS
+
+# A noise summary written by wrdata from ngspice's noise1 plot: frequency, then per device
+# its total (onoise_PREFIX.PATH.DEVICE) followed by its sources, whose names may hold
+# spaces ("nr1_body thermal noise"). Returns the output density of each group of devices
+# at the given frequency: units of a chain (xr3a_12) and instances of an array (xq2[7]) add
+# in power under one name (xcore.xr3a, xcore.xq2).
+proc measure::noise_groups {path frequency} {
+    if {![file isfile $path]} {
+        error "no noise summary $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set names {}
+    foreach token [regexp -all -inline {\S+} [lindex $lines 0]] {
+        if {[regexp {^(onoise|inoise)_|^frequency$} $token]} {
+            lappend names $token
+        } elseif {![llength $names]} {
+            error "$path: header starts with '$token'"
+        } else {
+            lset names end "[lindex $names end] $token"
+        }
+    }
+    if {[lindex $names 0] ne "frequency" || [llength $names] < 3} {
+        error "$path: no noise summary header"
+    }
+    set row {}
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != [llength $names]} {
+            error "$path: [llength $fields] fields where the header names [llength $names]"
+        }
+        set point [number [lindex $fields 0] "$path frequency"]
+        if {abs($point / $frequency - 1) < 1e-6} {
+            set row $fields
+        }
+    }
+    if {![llength $row]} {
+        error "$path: no point at $frequency Hz"
+    }
+    set groups [dict create]
+    set seen [dict create]
+    foreach name $names field $row {
+        if {![regexp {^onoise_[a-z]\.(.*)\.([^.]*)$} $name -> instance source] || [string match {* *} $instance]} {
+            continue
+        }
+        # the first name of a device is its total
+        if {[dict exists $seen $instance]} {
+            continue
+        }
+        dict set seen $instance 1
+        set value [number $field "$path $name"]
+        set group [regsub {(_[0-9]+|\[[0-9]+\])$} $instance {}]
+        if {![dict exists $groups $group]} {
+            dict set groups $group 0.0
+        }
+        dict set groups $group [expr {[dict get $groups $group] + $value * $value}]
+    }
+    if {![dict size $groups]} {
+        error "$path: no device totals"
+    }
+    dict map {group power} $groups {expr {sqrt($power)}}
+}
+
+# the n largest groups, largest first, as a list of group and density
+proc measure::largest {groups count} {
+    lrange [lsort -real -decreasing -stride 2 -index 1 $groups] 0 [expr {2 * $count - 1}]
+}
+
 # CHECKS AND INTERPOLATION
 
 proc measure::same_length {args} {
