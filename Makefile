@@ -3,12 +3,13 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
+PYTHON_EXE ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bgr_core bgr_amp bgr_bias bgr_start ls_up tmux tbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic top test unit signoff plots clean
+.PHONY: all netlists logic gds layout-plot top test unit signoff plots clean
 
 all: netlists logic top
 
@@ -22,13 +23,27 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  -o $(CURDIR)/build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; exit 1; }
 
+# DRAWN CORE
+# KLayout's Python (PYTHON_EXE) draws bgr_core from the kit's PCells and the count list.
+gds: build/gds/bgr_core.gds
+
+build/gds/bgr_core.gds: layout/bgr_core.py cells/bgr_core.counts
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/bgr_core.py >build/gds/bgr_core.log
+	@cat build/gds/bgr_core.log
+
+layout-plot: doc/plots/bgr_core_layout.png
+
+doc/plots/bgr_core_layout.png: build/gds/bgr_core.gds
+	$(PYTHON_EXE) layout/bgr_core.py --plot $@
+
 # TYPICAL TOP BENCH
-top: netlists logic
+top: netlists logic gds
 	signoff sim signoff/fieref.toml top --corner tt --samples 0
 
 # CHECKS
 # The measurement and logic tests first, then signoff whole on every configuration.
-test: netlists logic unit signoff
+test: netlists logic gds unit signoff
 
 unit:
 	tclsh tests/measure_test.tcl
