@@ -189,8 +189,6 @@ def unit_sequence(counts, rows):
     if (rows * columns - len(centre)) % 2:
         columns += 1
     slots = rows * columns
-    if (slots - len(centre)) % 2:
-        centre.append("dummy")
     half = (slots - len(centre)) // 2
     pairs = {name: counts[name] // 2 for name in RESISTORS if name != "r2"}
     fill = half - sum(pairs.values())
@@ -226,8 +224,8 @@ def main():
     track_w, track_pitch = 0.9, 1.2
     total = sum(counts[name] for name in RESISTORS)
     rows = max(1, round(math.sqrt(total * pitch / (unit_l + 14.0))))
-    if counts["r2"] % 2 and rows % 2 == 0:
-        rows += 1
+    if rows % 2 == 0:
+        rows += 1   # R2 then sits at the centre of the middle row
     sequence, columns = unit_sequence(counts, rows)
     slots = columns + 2
     x0 = -slots * pitch / 2 + 0.2
@@ -262,18 +260,13 @@ def main():
     ends = {"r1a": ("VBG", "VA"), "r1b": ("VBG", "VB"), "r2": ("VB", "VC"), "r3a": ("VA", "VSSA"), "r3b": ("VB", "VSSA")}
 
     # channel c lies below row c: a unit in row r touches channels r (bottom) and r + 1 (top)
-    links = []       # (name, channel, [endpoints]) with endpoints ("unit", row, slot) or ("side", tag)
+    links = []       # (name, channel, [(kind, row, slot), ...])
     bridges = []     # (name, channel, row, slot_a, slot_b)
     terminals = []   # (name, net, channel, row, slot)
-    jumpers = []     # (name, channel_a, channel_b, side)
+    jumpers = []     # (name, channel_a, channel_b, side, (row, slot), (row, slot))
     for name, order in chains.items():
         row, slot = order[0]
-        if name in ("r1a", "r1b"):
-            entry = row + 1
-        elif name == "r2":
-            entry = row + 1
-        else:
-            entry = row
+        entry = row if name in ("r3a", "r3b") else row + 1
         terminals.append((name, ends[name][0], entry, row, slot))
         for (row, slot), (next_row, next_slot) in zip(order, order[1:]):
             exit_channel = row if entry == row + 1 else row + 1
@@ -321,7 +314,7 @@ def main():
             return x + 0.02, x + unit_w / 2 - 0.17
         return x + unit_w / 2 + 0.17, x + unit_w - 0.02
 
-    # segments per channel: (left, right, endpoints, branches)
+    # segments per channel: [left, right, endpoints, resistor, track]
     segments = {channel: [] for channel in range(rows + 1)}
     for name, channel, endpoints in links:
         spans = [unit_end_x(channel, row, slot) for _, row, slot in endpoints]
@@ -518,22 +511,28 @@ def main():
     vc_terminal = next(t for t in terminals if t[0] == "r2" and t[1] == "VC")
     vb_terminal = next(t for t in terminals if t[0] == "r2" and t[1] == "VB")
     trunk_left = slot_x(r2_last[1]) + 0.02
-    trunk_right = trunk_left + 4.0
+    trunk_right = trunk_left + 6.0
     for key, strap in clusters.items():
         for x1, x2 in (strap["cb"], strap["e"]):
             if x2 > trunk_left - SPACE and x1 < trunk_right + SPACE:
                 raise SystemExit("the Q2 trunk runs over a cluster strap")
 
+    # Q2's collector net: each row line from the trunk to its clusters, the rows in parallel
+    trunk_mid = (trunk_left + trunk_right) / 2
+    vc_rows = 0.0
     for i, (y1, y2) in vc_lines.items():
         left_strap = clusters[(i, 0)]["cb"]
         right_strap = clusters[(i, 2)]["cb"]
         wire("M4", left_strap[0], y1, right_strap[1], y2)
-        cuts("V3", trunk_left, y1, trunk_right, y2)
+        row_ohm = sheet["V3"] / cuts("V3", trunk_left, y1, trunk_right, y2)
+        branches = 0.0
         for j in range(3):
             if (i, j) == q1:
                 continue
             x1, x2 = clusters[(i, j)]["cb"]
-            cuts("V3", x1, y1, x2, y2)
+            length = abs((x1 + x2) / 2 - trunk_mid)
+            branches += 1.0 / (sheet["M4"] * length / (y2 - y1) + sheet["V3"] / cuts("V3", x1, y1, x2, y2))
+        vc_rows += 1.0 / (row_ohm + 1.0 / branches)
     for i, (y1, y2) in e_lines.items():
         wire("M4", bus_x[("left", "VSSA")] - bus_w / 2, y1, bus_x[("right", "VSSA")] + bus_w / 2, y2)
         for j in range(3):
@@ -544,23 +543,16 @@ def main():
             cuts("V3", x - bus_w / 2, y1, x + bus_w / 2, y2)
         for x in (ring_left, ring_right):
             stack("M1", "M4", x + 0.05, y1, x + 0.95, y2)
-    wire("M4", bus_x[("left", "VA")] - bus_w / 2, va_line[0], bus_x[("right", "VA")] + bus_w / 2, va_line[1])
-    cuts("V3", clusters[q1]["cb"][0], va_line[0], clusters[q1]["cb"][1], va_line[1])
+    # VA: R1A's and R3A's ends reach Q1's strap from the side buses
+    va_branches = ["strap_r1a_ohm", "strap_r3a_ohm"]
+    box("M4", bus_x[("left", "VA")] - bus_w / 2, va_line[0], bus_x[("right", "VA")] + bus_w / 2, va_line[1])
+    q1_mid = sum(clusters[q1]["cb"]) / 2
+    drawing.add(va_branches, sheet["M4"] * abs(bus_x[("left", "VA")] - q1_mid) / (va_line[1] - va_line[0]))
+    cuts("V3", clusters[q1]["cb"][0], va_line[0], clusters[q1]["cb"][1], va_line[1], va_branches)
     for side_name in ("left", "right"):
         x = bus_x[(side_name, "VA")]
-        cuts("V3", x - bus_w / 2, va_line[0], x + bus_w / 2, va_line[1])
+        cuts("V3", x - bus_w / 2, va_line[0], x + bus_w / 2, va_line[1], va_branches if side_name == "left" else None)
 
-    # Q2 collector figure: M4 row lines from the trunk to each cluster, in parallel
-    vc_parallel = 0.0
-    for i, (y1, y2) in vc_lines.items():
-        trunk_mid = (trunk_left + trunk_right) / 2
-        for j in range(3):
-            if (i, j) == q1:
-                continue
-            x1, x2 = clusters[(i, j)]["cb"]
-            length = abs((x1 + x2) / 2 - trunk_mid)
-            path = sheet["M4"] * length / (y2 - y1) + sheet["V3"] / (2 * 4) + sheet["V3"] / 8
-            vc_parallel += 1.0 / path
     lowest = min(y1 for y1, y2 in vc_lines.values())
 
     # INPUT PAIR
@@ -716,8 +708,10 @@ def main():
                 top = vbg_line[1]
             box("M3", x - bus_w / 2, bottom, x + bus_w / 2, top)
         x = bus_x[(side_name, "VBG")]
-        cuts("V3", x - bus_w / 2, vbg_line[0], x + bus_w / 2, vbg_line[1])
-    wire("M4", bus_x[("left", "VBG")] - bus_w / 2, vbg_line[0], bus_x[("right", "VBG")] + bus_w / 2, vbg_line[1])
+        cuts("V3", x - bus_w / 2, vbg_line[0], x + bus_w / 2, vbg_line[1],
+             ["strap_r1a_ohm", "strap_r1b_ohm"] if side_name == "left" else None)
+    box("M4", bus_x[("left", "VBG")] - bus_w / 2, vbg_line[0], bus_x[("right", "VBG")] + bus_w / 2, vbg_line[1])
+    drawing.add(["strap_r1a_ohm", "strap_r1b_ohm"], sheet["M4"] * abs(bus_x[("left", "VBG")]) / (vbg_line[1] - vbg_line[0]))
     drawing.label("M4", "VBG", -2.0, vbg_line[0], 2.0, vbg_line[1])
     drawing.label("M4", "VA", bus_x[("left", "VA")] + 1.5, va_line[0], bus_x[("left", "VA")] + 5.5, va_line[1])
     e_label = e_lines[0]
@@ -769,7 +763,7 @@ def main():
     pad = (y2, y2 + stub_zone - 0.2) if up else (y1 - stub_zone + 0.2, y1)
     stack("M1", "M3", x1, pad[0], x2, pad[1], ["strap_r2_ohm"])
     wire("M3", trunk_left, lowest, trunk_right, pad[1], ["strap_r2_ohm"])
-    drawing.add(["strap_r2_ohm"], 1.0 / vc_parallel)
+    drawing.add(["strap_r2_ohm"], 1.0 / vc_rows)
 
     # REPORT
     width = drawing.top.dbbox().width()

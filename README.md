@@ -100,15 +100,32 @@ The plots are drawn by scripts/plots.tcl (`make plots`) from the records of the 
 During a 10 us VDDA ramp VBG overshoots before it settles, to 1.40 V at ss_cold and
 1.35 V at tt.
 
+## Drawn core
+
+bgr_core is drawn by layout/bgr_core.py, a KLayout Python script that places the kit's
+PCells and its npn13G2 cell one by one and draws every strap itself, reading the unit
+counts from cells/bgr_core.counts. The HBTs form a 3 x 3 centroid of 4 x 4 clusters inside
+a ring of dummy HBTs, the rppd units stand in rows in a mirrored interleave with R2's units
+together at the centre, and the input pair is a row of ABBA fingers with a dummy at each
+end. Every dummy has all its terminals on one net, so LVS drops it. The script prints the
+series wiring of each resistor branch from its drawn widths and the high-end sheet and via
+resistances of the kit's Magic extraction rules. signoff/bgr_core.toml checks DRC and LVS of
+the core and runs the tc bench with the core extracted and the other blocks as schematics.
+
+![bgr_core layout](doc/plots/bgr_core_layout.png)
+
+The layout plot is rendered in batch by the same script (`make layout-plot`).
+
 ## Use
 
 ```
-make          # netlists from the schematics, the logic, then the typical top bench
+make          # netlists from the schematics, the logic, the core's GDS, then the typical top bench
+make gds      # build/gds/bgr_core.gds from layout/bgr_core.py and the count list
 make test     # CI's check: measurement and logic tests, then signoff run on each configuration
 ```
 
 `make test` needs the tools installed on this machine: ngspice, xschem, Icarus Verilog,
-tclsh and the IHP SG13G2 kit in $PDK_ROOT. It also needs `signoff`, the sign-off command,
+tclsh, a Python with the klayout module (PYTHON_EXE) and the IHP SG13G2 kit in $PDK_ROOT. It also needs `signoff`, the sign-off command,
 which is not part of this project. It runs the benches at every corner and holds each
 figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending,

@@ -91,3 +91,17 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   the deck, and measures the settling time only when VBG ends near its operating point.
   A parked VBG fails the row pd_final_vbg and leaves startup_pd unmeasured, which also
   fails.
+
+## First DRC run of the drawn core
+
+- Seen: the kit's deck found five kinds of error in the first GDS of bgr_core: pSD.b and
+  Act.b between the substrate-tie ring and the outer HBT cells, EXTB.b and pSD.b between
+  neighbouring rppd units, V1.b1 to V3.b1 in the larger via arrays, and LU.a across the
+  input pair.
+- Cause: the tie ring sat 0.17 um from the HBT cells' pSD; the rppd PCell draws its
+  EXTBlock and pSD 0.04 um narrower at the contact ends, so units that abut along the body
+  leave a slit there; via arrays over 3 x 3 need 0.29 um between cuts; with n-well ties only
+  at the ends of the row, the middle fingers were 40 um from a tie.
+- Fix: the ring stands 1.5 um off the array, one EXTBlock and one pSD box covers each row of
+  units, every via array is drawn at 0.31 um, and an n-well tie runs under the whole pair,
+  joined to every source strip, with the drain and tail lines moved over the fingers.
