@@ -373,8 +373,18 @@ def main():
 
     # HBT ARRAY GEOMETRY
     hbt = drawing.hbt_cell()
-    cell_w, cell_h = 6.7, 7.11
-    cell_bottom, cell_top = -3.33, 3.78
+    outline = hbt.dbbox()
+    cell_w, cell_h = outline.width(), outline.height()
+    cell_bottom, cell_top = outline.bottom, outline.top
+    # the straps below assume the kit cell's pins: C and B on Metal1 bars above and below
+    # the emitter, E on Metal2 at the origin
+    pins = {}
+    for shape in hbt.shapes(drawing.layout.layer(63, 0)).each():
+        if shape.is_text():
+            pins[shape.text_string] = shape.dtext.position()
+    for name, y in (("C", 1.13), ("B", -1.14), ("E", 0.0)):
+        if name not in pins or abs(pins[name].x) > 0.01 or abs(pins[name].y - y) > 0.01:
+            raise SystemExit(f"npn13G2 in {HBT_GDS} has its {name} pin elsewhere than the straps assume")
     gap = 2.4   # substrate-tie stripe between clusters
     side = 3 * cluster + 2
     offsets = []
@@ -507,12 +517,12 @@ def main():
     sense_pad = (clusters[q1]["bottom"] + 2.1, clusters[q1]["bottom"] + 2.9)
 
     # R2 and the trunk to Q2 (Metal3)
-    r2_first, r2_last = chains["r2"][0], chains["r2"][-1]
+    r2_last = chains["r2"][-1]
     vc_terminal = next(t for t in terminals if t[0] == "r2" and t[1] == "VC")
     vb_terminal = next(t for t in terminals if t[0] == "r2" and t[1] == "VB")
     trunk_left = slot_x(r2_last[1]) + 0.02
     trunk_right = trunk_left + 6.0
-    for key, strap in clusters.items():
+    for strap in clusters.values():
         for x1, x2 in (strap["cb"], strap["e"]):
             if x2 > trunk_left - SPACE and x1 < trunk_right + SPACE:
                 raise SystemExit("the Q2 trunk runs over a cluster strap")
@@ -534,7 +544,7 @@ def main():
             branches += 1.0 / (sheet["M4"] * length / (y2 - y1) + sheet["V3"] / cuts("V3", x1, y1, x2, y2))
         vc_rows += 1.0 / (row_ohm + 1.0 / branches)
     for i, (y1, y2) in e_lines.items():
-        wire("M4", bus_x[("left", "VSSA")] - bus_w / 2, y1, bus_x[("right", "VSSA")] + bus_w / 2, y2)
+        box("M4", bus_x[("left", "VSSA")] - bus_w / 2, y1, bus_x[("right", "VSSA")] + bus_w / 2, y2)
         for j in range(3):
             x1, x2 = clusters[(i, j)]["e"]
             cuts("V3", x1, y1, x2, y2)
@@ -543,6 +553,7 @@ def main():
             cuts("V3", x - bus_w / 2, y1, x + bus_w / 2, y2)
         for x in (ring_left, ring_right):
             stack("M1", "M4", x + 0.05, y1, x + 0.95, y2)
+
     # VA: R1A's and R3A's ends reach Q1's strap from the side buses
     va_branches = ["strap_r1a_ohm", "strap_r3a_ohm"]
     box("M4", bus_x[("left", "VA")] - bus_w / 2, va_line[0], bus_x[("right", "VA")] + bus_w / 2, va_line[1])

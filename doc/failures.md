@@ -105,3 +105,13 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
 - Fix: the ring stands 1.5 um off the array, one EXTBlock and one pSD box covers each row of
   units, every via array is drawn at 0.31 um, and an n-well tie runs under the whole pair,
   joined to every source strip, with the drain and tail lines moved over the fingers.
+
+## Whole-macro benches fifty times slower with the core extracted
+
+- Seen: with bgr_core's layout key in signoff/fieref.toml, the top bench at tt took 9 min
+  against 10 s on the schematic, with the same VBG (1.21733 V) and VDDA current.
+- Cause: the extraction adds the core's unit-to-unit nodes and about 4,400 coupling
+  capacitors, and ngspice's default sparse solver factors the larger matrix slowly. The tc
+  deck, which selects KLU, runs a point in about 10 s on the extraction.
+- Fix: not made yet. The same top deck with option klu added ran in 12 s with the same
+  figures; the other benches still need the solver chosen for them (KLU cannot run .noise).
