@@ -520,12 +520,21 @@ def main():
     r2_last = chains["r2"][-1]
     vc_terminal = next(t for t in terminals if t[0] == "r2" and t[1] == "VC")
     vb_terminal = next(t for t in terminals if t[0] == "r2" and t[1] == "VB")
+    # The trunk starts at R2's last unit and moves left past any cluster strap in its way.
+    trunk_width = 6.0
     trunk_left = slot_x(r2_last[1]) + 0.02
-    trunk_right = trunk_left + 6.0
-    for strap in clusters.values():
-        for x1, x2 in (strap["cb"], strap["e"]):
-            if x2 > trunk_left - SPACE and x1 < trunk_right + SPACE:
-                raise SystemExit("the Q2 trunk runs over a cluster strap")
+    straps = [interval for strap in clusters.values() for interval in (strap["cb"], strap["e"])]
+    for x1, x2 in sorted(straps, reverse=True):
+        if x2 > trunk_left - SPACE and x1 < trunk_left + trunk_width + SPACE:
+            trunk_left = x1 - SPACE - trunk_width
+    trunk_right = trunk_left + trunk_width
+    for x1, x2 in straps:
+        if x2 > trunk_left - SPACE and x1 < trunk_right + SPACE:
+            raise SystemExit("the Q2 trunk finds no room between the cluster straps")
+    if trunk_right < slot_x(r2_last[1]) + 0.5:
+        raise SystemExit("the Q2 trunk cannot reach R2's last unit")
+    if vc_terminal[2] == vb_terminal[2] and trunk_left < slot_x(chains["r2"][0][1]) + unit_w + SPACE:
+        raise SystemExit("the Q2 trunk runs into R2's VB junction")
 
     # Q2's collector net: each row line from the trunk to its clusters, the rows in parallel
     trunk_mid = (trunk_left + trunk_right) / 2
