@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bgr_core bgr_amp bgr_bias bgr_start ls_up tmux tbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic top test unit signoff plots clean
+.PHONY: all netlists logic top test unit rules signoff plots clean
 
 all: netlists logic top
 
@@ -27,13 +27,19 @@ top: netlists logic
 	signoff sim signoff/fieref.toml top --corner tt --samples 0
 
 # CHECKS
-# The measurement and logic tests first, then signoff whole on every configuration.
-test: netlists logic unit signoff
+# The measurement and logic tests first, then the own rule check of the drawn core, then
+# signoff whole on every configuration.
+test: netlists logic unit rules signoff
 
 unit:
 	tclsh tests/measure_test.tcl
 	tclsh tests/logic_test.tcl
+	tclsh tests/rules_test.tcl
 	tclsh scripts/logic_bench.tcl
+
+# LU.b and the wide-line spacing of the drawn core, besides the kit's DRC deck
+rules: build/gds/bgr_core.gds
+	tclsh scripts/rules.tcl -out build/rules build/gds/bgr_core.gds bgr_core
 
 signoff:
 	@echo "Open items (signoff/pending):"

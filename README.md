@@ -104,7 +104,8 @@ During a 10 us VDDA ramp VBG overshoots before it settles, to 1.40 V at ss_cold 
 
 ```
 make          # netlists from the schematics, the logic, then the typical top bench
-make test     # CI's check: measurement and logic tests, then signoff run on each configuration
+make test     # CI's check: measurement, logic and rule tests, the core's own rule check, then signoff on each configuration
+make rules    # LU.b and the wide-line spacing measured on build/gds/bgr_core.gds
 ```
 
 `make test` needs the tools installed on this machine: ngspice, xschem, Icarus Verilog,
@@ -113,3 +114,10 @@ which is not part of this project. It runs the benches at every corner and holds
 figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending,
 which CI prints first.
+
+Besides the kit's DRC deck, which signoff runs, the project measures two of the kit's rules
+on the drawn core with its own KLayout deck, rules/bgr_core_rules.drc: the largest distance
+from N+ Activ outside a well to a substrate tie (LU.b, at most 20 um), and the smallest
+space beside a wide line on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f and
+TM2.bR). `make rules` prints each figure, names a layer with no wide line in words, lists
+the violations and fails on any of them or on anything it could not read.

@@ -91,3 +91,16 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   the deck, and measures the settling time only when VBG ends near its operating point.
   A parked VBG fails the row pd_final_vbg and leaves startup_pd unmeasured, which also
   fails.
+
+## Space between two wide lines not measured
+
+- Seen: the first cut of the own rule deck (rules/bgr_core_rules.drc) found the space beside
+  a wide line only where the neighbour was narrow. Between two wide lines, and across a
+  notch of a wide line, it reported nothing, so a 0.21 um gap between two 0.5 um Metal1
+  lines passed.
+- Cause: the deck measures the metal against its own wide part, as the kit's deck does.
+  With KLayout's shielding on, the metal edge that lies on the wide part's edge hides the
+  facing edge of the other line.
+- Fix: the separation runs transparent (no shielding), and the two directions of a gap
+  between wide lines merge into one marker. The cases "two wide lines, one gap" and
+  "notch beside a wide line" of tests/rules_test.tcl cover it.
