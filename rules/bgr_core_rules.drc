@@ -54,17 +54,43 @@ um = lambda { |value| format("%.3f", value * dbu) }
 where = lambda { |box| "#{um.call(box.left)} #{um.call(box.bottom)} #{um.call(box.right)} #{um.call(box.top)}" }
 
 # LU.B (SG13G2 LAYOUT RULES, 7.2 LATCH-UP)
-# A disk of 256 sides inscribed in the circle: ties are grown by slightly less than the
-# radius, so a distance is never read short (1.5 nm at 20 um).
-disk = lambda do |radius|
-  sides = 256
-  points = (0...sides).map do |step|
-    angle = 2 * Math::PI * step / sides
-    RBA::Point.new((radius * Math.cos(angle)).round, (radius * Math.sin(angle)).round)
-  end
-  RBA::Polygon.new(points)
+# Ties grown by a radius are the ties, a disk on every vertex and a band along every edge.
+# The disk has 256 sides inscribed in the circle, so a distance is never read short
+# (1.5 nm at 20 um); along an edge the band is exact.
+directions = (0...256).map do |step|
+  angle = 2 * Math::PI * step / 256
+  [Math.cos(angle), Math.sin(angle)]
 end
-beyond = lambda { |radius| nplus - ties.minkowski_sum(disk.call(radius)) }
+grown = lambda do |radius|
+  disk = directions.map { |cosine, sine| [(radius * cosine).round, (radius * sine).round] }
+  region = ties.dup
+  ties.each do |polygon|
+    polygon.each_edge do |edge|
+      region.insert(RBA::Polygon.new(disk.map { |x, y| RBA::Point.new(edge.p1.x + x, edge.p1.y + y) }))
+      length = Math.sqrt(edge.dx.to_f**2 + edge.dy.to_f**2)
+      next if length == 0
+      normal_x = (-edge.dy * radius / length).round
+      normal_y = (edge.dx * radius / length).round
+      band = [[edge.p1, 1], [edge.p2, 1], [edge.p2, -1], [edge.p1, -1]].map do |point, side|
+        RBA::Point.new(point.x + side * normal_x, point.y + side * normal_y)
+      end
+      region.insert(RBA::Polygon.new(band))
+    end
+  end
+  region
+end
+beyond = lambda { |radius| nplus - grown.call(radius) }
+
+# exact distance from a point to the nearest tie edge
+tie_edges = []
+ties.each { |polygon| polygon.each_edge { |edge| tie_edges << [edge.p1.x, edge.p1.y, edge.dx, edge.dy] } }
+edge_distance = lambda do |x, y|
+  tie_edges.map do |x1, y1, dx, dy|
+    square = dx * dx + dy * dy
+    t = square == 0 ? 0.0 : [[((x - x1) * dx + (y - y1) * dy).to_f / square, 0.0].max, 1.0].min
+    Math.sqrt((x - x1 - t * dx)**2 + (y - y1 - t * dy)**2)
+  end.min
+end
 
 tie_limit = (20.0 / dbu).round
 if nplus.is_empty?
@@ -73,11 +99,24 @@ elsif ties.is_empty?
   lines << "absent tie_distance_um LU.b no substrate tie in the layout"
   nplus.each { |piece| violations << "violation LU.b #{where.call(piece.bbox)} N+ area with no substrate tie" }
 else
-  # smallest covering radius by bisection, to one database unit
-  reach = nplus.bbox + ties.bbox
-  low = 0
-  high = (1.01 * Math.sqrt(reach.width.to_f**2 + reach.height.to_f**2)).ceil + 2
-  raise "LU.b: ties grown by #{high} dbu leave N+ uncovered" unless beyond.call(high).is_empty?
+  # The farthest N+ vertex bounds the distance from below, the centre of each N+ area plus
+  # half its diagonal from above. The farthest point is most often a vertex, so the
+  # bisection first tries a bracket just above it.
+  farthest = 0.0
+  bound = 0.0
+  nplus.each do |polygon|
+    polygon.each_point_hull { |point| farthest = [farthest, edge_distance.call(point.x, point.y)].max }
+    box = polygon.bbox
+    half_diagonal = Math.sqrt(box.width.to_f**2 + box.height.to_f**2) / 2
+    bound = [bound, edge_distance.call(box.center.x, box.center.y) + half_diagonal].max
+  end
+  low = [farthest.floor - 1, 0].max
+  high = (farthest * 1.0001).ceil + 1
+  unless beyond.call(high).is_empty?
+    low = high
+    high = (bound * 1.0001).ceil + 1
+    raise "LU.b: ties grown by #{high} dbu leave N+ uncovered" unless beyond.call(high).is_empty?
+  end
   while high - low > 1
     middle = (low + high) / 2
     if beyond.call(middle).is_empty?
@@ -87,8 +126,10 @@ else
     end
   end
   lines << "figure tie_distance_um LU.b max 20.000 #{um.call(high)}"
-  beyond.call(tie_limit).merged.each do |piece|
-    violations << "violation LU.b #{where.call(piece.bbox)} N+ area more than 20.000 um from a substrate tie"
+  if high > tie_limit
+    beyond.call(tie_limit).merged.each do |piece|
+      violations << "violation LU.b #{where.call(piece.bbox)} N+ area more than 20.000 um from a substrate tie"
+    end
   end
 end
 

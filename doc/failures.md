@@ -104,3 +104,13 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
 - Fix: the separation runs transparent (no shielding), and the two directions of a gap
   between wide lines merge into one marker. The cases "two wide lines, one gap" and
   "notch beside a wide line" of tests/rules_test.tcl cover it.
+
+## Own rule check took minutes on the drawn core
+
+- Seen: the first LU.b measurement took 8.5 minutes on the first drawn bgr_core.
+- Cause: each bisection step grew every tie with KLayout's Minkowski sum and a 256-sided
+  disk, which took about 0.3 s even for the nine ties around one N+ area, and the bisection
+  started from the layout's diagonal.
+- Fix: the grown ties are built directly as the ties, a disk on each vertex and a band along
+  each edge, and the bisection starts from the farthest N+ vertex, whose distance is
+  computed exactly. The same run took 23 s.
