@@ -115,3 +115,26 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   deck, which selects KLU, runs a point in about 10 s on the extraction.
 - Fix: not made yet. The same top deck with option klu added ran in 12 s with the same
   figures; the other benches still need the solver chosen for them (KLU cannot run .noise).
+
+## Space between two wide lines not measured
+
+- Seen: the first cut of the own rule deck (rules/bgr_core_rules.drc) found the space beside
+  a wide line only where the neighbour was narrow. Between two wide lines, and across a
+  notch of a wide line, it reported nothing, so a 0.21 um gap between two 0.5 um Metal1
+  lines passed.
+- Cause: the deck measures the metal against its own wide part, as the kit's deck does.
+  With KLayout's shielding on, the metal edge that lies on the wide part's edge hides the
+  facing edge of the other line.
+- Fix: the separation runs transparent (no shielding), and the two directions of a gap
+  between wide lines merge into one marker. The cases "two wide lines, one gap" and
+  "notch beside a wide line" of tests/rules_test.tcl cover it.
+
+## Own rule check took minutes on the drawn core
+
+- Seen: the first LU.b measurement took 8.5 minutes on the first drawn bgr_core.
+- Cause: each bisection step grew every tie with KLayout's Minkowski sum and a 256-sided
+  disk, which took about 0.3 s even for the nine ties around one N+ area, and the bisection
+  started from the layout's diagonal.
+- Fix: the grown ties are built directly as the ties, a disk on each vertex and a band along
+  each edge, and the bisection starts from the farthest N+ vertex, whose distance is
+  computed exactly. The same run took 23 s.
