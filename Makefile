@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bgr_core bgr_amp bgr_bias bgr_start ls_up tmux tbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic gds layout-plot top test rules unit signoff plots clean
+.PHONY: all netlists logic gds layout-plot top test rules unit signoff plots mismatch clean
 
 all: netlists logic top
 
@@ -62,6 +62,11 @@ signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
+
+# MISMATCH, OUTSIDE CI
+# 200 fixed-seed samples of the top bench at tt on the schematic, split by group.
+mismatch: netlists logic
+	tclsh scripts/mismatch.tcl 200 4
 
 # DATASHEET PLOTS
 # From the records of the last whole signoff run; gnuplot comes from Debian (gnuplot-nox).

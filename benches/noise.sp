@@ -3,6 +3,9 @@
 .include benches/inc/supplies_dc.inc
 .include benches/inc/mission_pins.inc
 .include benches/inc/dut.inc
+* The sparse solver, since KLU gives no .noise results. With its default pivot threshold it
+* found no operating point of the unit-by-unit resistor string within minutes.
+.option sparse pivrel=1e-5
 
 .control
 * a summary at every point gives each device's share, for the largest contributors

@@ -1,22 +1,31 @@
-* fieref tc point: settled VBG, output source against core load, second-stage current
+* fieref tc: settled VBG, output source against core load and second-stage current at each temperature
 .include spice/fieref.spice
 .include benches/inc/supplies.inc
 .include benches/inc/mission_pins.inc
 .include benches/inc/dut.inc
-* KLU: the default sparse solver factors slowly with the worst-case HBT card when hot
-.option klu
+.include benches/inc/logic_held.inc
 .save v(vbg) v(xdut.va) @n.xdut.xamp.xmpoc.nsg13_hv_pmos[ids] @n.xdut.xamp.xmn6.nsg13_hv_nmos[ids]
 
 .control
-tran 0.2u 150u
-meas tran m_vbg avg v(vbg) from=120u to=150u
-meas tran m_vbe avg v(xdut.va) from=120u to=150u
-meas tran m_src avg @n.xdut.xamp.xmpoc.nsg13_hv_pmos[ids] from=120u to=150u
-meas tran m_i2 avg @n.xdut.xamp.xmn6.nsg13_hv_nmos[ids] from=120u to=150u
-let vbg_v = m_vbg
-let vbe1_v = m_vbe
-let src_load = m_src/(m_src - m_i2)
-let i2_ua = 1e6*m_i2
-print vbg_v vbe1_v src_load i2_ua
+foreach temperature -40 -25 -10 5 20 27 35 50 65 80 95 105
+  option temp=$temperature
+  tran 0.2u 150u uic
+  * a dummy HBT of the extracted core can stall the solver on the ramp: once more with a
+  * shorter step
+  let stop = time[length(time) - 1]
+  if stop < 149.9u
+    destroy all
+    tran 0.2u 150u 0 0.05u uic
+  end
+  meas tran m_vbg avg v(vbg) from=120u to=150u
+  meas tran m_vbe avg v(xdut.va) from=120u to=150u
+  meas tran m_src avg @n.xdut.xamp.xmpoc.nsg13_hv_pmos[ids] from=120u to=150u
+  meas tran m_i2 avg @n.xdut.xamp.xmn6.nsg13_hv_nmos[ids] from=120u to=150u
+  let src_load = m_src/(m_src - m_i2)
+  let i2_ua = 1e6*m_i2
+  echo "point $temperature"
+  print m_vbg m_vbe src_load i2_ua
+  destroy all
+end
 .endc
 .end

@@ -8,8 +8,14 @@
 tran 0.2u 200u
 meas tran m_vbg avg v(vbg) from=160u to=200u
 meas tran m_idda avg i(vdda) from=160u to=200u
+* amplifier offset as VA - VB and the pair's dVbe as VA - VC, for the mismatch split
+meas tran m_va avg v(xdut.va) from=160u to=200u
+meas tran m_vb avg v(xdut.vb) from=160u to=200u
+meas tran m_vc avg v(xdut.xcore.vc) from=160u to=200u
 let vbg_v = m_vbg
 let idda_ua = -1e6*m_idda
-print vbg_v idda_ua
+let vos_mv = 1e3*(m_va - m_vb)
+let dvbe_mv = 1e3*(m_va - m_vc)
+print vbg_v idda_ua vos_mv dvbe_mv
 .endc
 .end

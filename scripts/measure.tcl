@@ -224,6 +224,85 @@ proc measure::largest {groups count} {
     lrange [lsort -real -decreasing -stride 2 -index 1 $groups] 0 [expr {2 * $count - 1}]
 }
 
+# STATISTICS
+
+proc measure::mean {values} {
+    if {[llength $values] < 2} {
+        error "fewer than 2 values"
+    }
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# sample standard deviation
+proc measure::sigma {values} {
+    set mean [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    expr {sqrt($sum / ([llength $values] - 1))}
+}
+
+# Least squares of y on the columns xs (a list of lists) with an intercept; returns the
+# intercept, one coefficient per column, and the residuals' standard deviation.
+proc measure::regress {y xs} {
+    set count [llength $y]
+    set columns [concat [list [lrepeat $count 1.0]] $xs]
+    set size [llength $columns]
+    if {$count <= $size} {
+        error "$count samples for $size coefficients"
+    }
+    foreach column $columns {
+        if {[llength $column] != $count} {
+            error "columns differ in length"
+        }
+    }
+    # normal equations, solved by Gaussian elimination with partial pivoting
+    set matrix {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set col 0} {$col < $size} {incr col} {
+            lappend line [tcl::mathop::+ 0.0 {*}[lmap a [lindex $columns $row] b [lindex $columns $col] {expr {$a * $b}}]]
+        }
+        lappend line [tcl::mathop::+ 0.0 {*}[lmap a [lindex $columns $row] b $y {expr {$a * $b}}]]
+        lappend matrix $line
+    }
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-300} {
+            error "the columns are not independent"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            lset matrix $row [lmap a [lindex $matrix $row] b [lindex $matrix $pivot] {expr {$a - $factor * $b}}]
+        }
+    }
+    set coefficients {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend coefficients [expr {[lindex $matrix $row end] / [lindex $matrix $row $row]}]
+    }
+    set residuals {}
+    for {set index 0} {$index < $count} {incr index} {
+        set fit 0.0
+        foreach coefficient $coefficients column $columns {
+            set fit [expr {$fit + $coefficient * [lindex $column $index]}]
+        }
+        lappend residuals [expr {[lindex $y $index] - $fit}]
+    }
+    list {*}$coefficients [sigma $residuals]
+}
+
 # CHECKS AND INTERPOLATION
 
 proc measure::same_length {args} {

@@ -56,6 +56,16 @@ proc session::top {root dir} {
         [slurp [file join $root spice fieref.spice]]
 }
 
+# TOP LEVEL WITH THE LOGIC HELD: the co-simulated logic swapped for fieref_logic_held, which
+# the bench defines
+proc session::held {text} {
+    set count [regsub -line {^(xlogic\s.*\s)fieref_logic\s*$} $text {\1fieref_logic_held} text]
+    if {$count != 1} {
+        error "the top level has $count logic instances, not one"
+    }
+    return $text
+}
+
 # DECK: title, header, cells, top level, then the bench body less its title and includes;
 # extra text goes in just before the control section
 proc session::deck {name body_path {temperature ""} {extra ""}} {
@@ -81,7 +91,11 @@ proc session::deck {name body_path {temperature ""} {extra ""}} {
         error "$body_path has no .control section for the extra text"
     }
     set text "* $name\n[header $temperature]\n.include [env_path SIGNOFF_NETLIST]\n"
-    append text [top $root $dir] \n [join $body \n] \n
+    set top [top $root $dir]
+    if {[lsearch -regexp $body {(?i)^\s*\.include\s+\S*logic_held\.inc}] >= 0} {
+        set top [held $top]
+    }
+    append text $top \n [join $body \n] \n
     set path [file join $dir $name.sp]
     spit $path $text
     return $path

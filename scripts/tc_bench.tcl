@@ -1,11 +1,13 @@
-# Box-method TC of the whole macro: one transient per temperature.
+# Box-method TC of the whole macro: the temperature grid in one ngspice session, with the
+# logic's outputs held.
 source [file join [file dirname [info script]] session.tcl]
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] counts.tcl]
 
 set temperatures {-40 -25 -10 5 20 27 35 50 65 80 95 105}
 
-# designed R1/R3 of bgr_core (718.8 um over 4790 um of one rppd width)
-set r1_r3 0.15
+# R1/R3 as drawn, from the count list
+set r1_r3 [counts::r1_r3 [counts::read]]
 
 # largest error of a temperature read as value / value at 27 C x 300.15 K
 proc ptat_error {readings} {
@@ -17,19 +19,48 @@ proc ptat_error {readings} {
     return $error
 }
 
+# a line "point T" for each temperature of the grid, then its four figures
+proc points {log temperatures} {
+    set points [dict create]
+    set pattern {^point (\S+)\n}
+    foreach name {m_vbg m_vbe src_load i2_ua} {
+        append pattern "$name = (\\S+)\\n"
+    }
+    set found [regexp -all -inline -line -- $pattern $log]
+    foreach {line temperature vbg vbe ratio stage} $found {
+        if {[dict exists $points $temperature]} {
+            error "temperature $temperature reported twice"
+        }
+        dict set points $temperature [lmap value [list $vbg $vbe $ratio $stage] {
+            measure::number $value "point $temperature"
+        }]
+    }
+    if {[llength [regexp -all -inline -line {^point } $log]] != [dict size $points]} {
+        error "a point without its four figures"
+    }
+    foreach temperature $temperatures {
+        if {![dict exists $points $temperature]} {
+            error "no point at $temperature C"
+        }
+    }
+    if {[dict size $points] != [llength $temperatures]} {
+        error "points at [dict keys $points], expected $temperatures"
+    }
+    return $points
+}
+
 measure::post {
+    set log [session::run [session::deck tc benches/tc.sp]]
+    set points [points $log $temperatures]
+
     set rows {}
     set figures [dict create]
     set ratios {}
     set ptat [dict create]
     set plain [dict create]
     foreach temperature $temperatures {
+        lassign [dict get $points $temperature] vbg vbe ratio stage
         set tag [string map {- m} $temperature]
-        set log [session::run [session::deck tc_$tag benches/tc.sp $temperature]]
-        set vbg [session::figure $log vbg_v]
-        set ratio [session::figure $log src_load]
-        set stage [session::figure $log i2_ua]
-        set vbe [session::figure $log vbe1_v]
         lappend rows [list $temperature $vbg]
         dict set ptat $temperature [expr {$vbg - (1 + $r1_r3) * $vbe}]
         dict set plain $temperature [expr {$vbg - $vbe}]
@@ -50,6 +81,7 @@ measure::post {
     dict set figures tc_ppm [dict get $box tc_ppm]
     dict set figures vbg_min_v [dict get $box min]
     dict set figures vbg_max_v [dict get $box max]
+    dict set figures vbg_27_v [lindex [dict get $points 27] 0]
     dict set figures src_load_min [tcl::mathfunc::min {*}$ratios]
 
     # The tester reads PTAT as VBG - (1 + R1/R3) Vbe1 and scales it from 27 C.
