@@ -47,6 +47,9 @@ top: netlists logic gds
 test: netlists logic gds unit rules signoff
 
 unit:
+	@mkdir -p build
+	tclsh scripts/bgr_core_sch.tcl build/bgr_core.sch
+	@cmp -s build/bgr_core.sch cells/bgr_core.sch || { echo "cells/bgr_core.sch differs from what scripts/bgr_core_sch.tcl types out of cells/bgr_core.counts"; exit 1; }
 	tclsh tests/measure_test.tcl
 	tclsh tests/logic_test.tcl
 	tclsh tests/rules_test.tcl

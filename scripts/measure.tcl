@@ -187,7 +187,10 @@ proc measure::noise_groups {path frequency} {
         if {[llength $fields] != [llength $names]} {
             error "$path: [llength $fields] fields where the header names [llength $names]"
         }
-        set point [number [lindex $fields 0] "$path frequency"]
+        foreach field $fields name $names {
+            number $field "$path $name"
+        }
+        set point [lindex $fields 0]
         if {abs($point / $frequency - 1) < 1e-6} {
             set row $fields
         }

@@ -325,5 +325,57 @@ section "settled node sets" {
     fails "nodeset: empty file" {session::settled_nodeset [file join $cases bad_empty.dat]} "*header starting with time*"
 }
 
+# NOISE CONTRIBUTORS
+section "noise groups" {
+    set groups [measure::noise_groups [file join $cases noise_summary.txt] 1e4]
+    # units and instances add in power; the first name of a device is its total
+    near "noise: mirror device total" {dict get $groups xdut.xamp.xmn3} 2.0e-7 1e-12
+    near "noise: R2 units in power" {dict get $groups xdut.xcore.xr2} 5.0e-7 1e-12
+    near "noise: Q1 instances in power" {dict get $groups xdut.xcore.xq1} 1.0e-7 1e-12
+    set largest [measure::largest $groups 2]
+    report "noise: largest first" [expr {[lindex $largest 0] eq "xdut.xcore.xr2" && [lindex $largest 2] eq "xdut.xamp.xmn3"}] $largest
+    set other [measure::noise_groups [file join $cases noise_summary.txt] 1e3]
+    report "noise: order follows the frequency" [expr {[lindex [measure::largest $other 1] 0] eq "xdut.xamp.xmn3"}] [measure::largest $other 1]
+    fails "noise: no such frequency" {measure::noise_groups [file join $cases noise_summary.txt] 2e4} "*no point at*"
+    fails "noise: garbled value" {measure::noise_groups [file join $cases noise_garbled.txt] 1e4} "*not a number*"
+    fails "noise: missing file" {measure::noise_groups [file join $cases no_such.txt] 1e4} "*no noise summary*"
+    fails "noise: not a summary" {measure::noise_groups [file join $cases tc_cup.dat] 1e4} "*header*"
+}
+
+# STATISTICS
+section "statistics" {
+    near "sigma: known set" {measure::sigma {2 4 4 4 5 5 7 9}} [expr {sqrt(32.0 / 7)}] 1e-12
+    near "sigma: order does not matter" {measure::sigma {9 7 5 5 4 4 4 2}} [expr {sqrt(32.0 / 7)}] 1e-12
+    fails "sigma: one value" {measure::sigma {1.0}} "*fewer than 2*"
+    # y = 1 + 2 x1 - 3 x2 plus residuals of +-0.5, orthogonal to both columns
+    set x1 {0 1 0 1 2 2 0 1}
+    set x2 {0 0 1 1 0 1 2 2}
+    set y {}
+    foreach a $x1 b $x2 e {0.5 -0.5 -0.5 0.5 0.5 -0.5 0 0} {
+        lappend y [expr {1 + 2 * $a - 3 * $b + $e}]
+    }
+    lassign [measure::regress $y [list $x1 $x2]] c0 c1 c2 rest
+    lassign [measure::regress $y [list $x2 $x1]] d0 d2 d1 rest2
+    near "regress: slope of x1" {set c1} 2.0 0.3
+    near "regress: slope of x2, negative" {set c2} -3.0 0.3
+    near "regress: columns swapped" {set d2} $c2 1e-9
+    fails "regress: too few samples" {measure::regress {1 2} [list {1 2}]} "*samples for*"
+    fails "regress: equal columns" {measure::regress {1 2 3 4} [list {1 2 3 4} {1 2 3 4}]} "*not independent*"
+}
+
+# COUNT LIST
+source [file join $root scripts counts.tcl]
+section "count list" {
+    set list [counts::read [file join $cases counts_good.txt]]
+    near "counts: R1/R3" {counts::r1_r3 $list} [expr {26.0 / 152}] 1e-12
+    near "counts: R1/R2" {counts::r1_r2 $list} [expr {26.0 / 3}] 1e-12
+    fails "counts: fraction of a unit" {counts::read [file join $cases counts_fraction.txt]} "*whole number*"
+    fails "counts: missing count" {counts::read [file join $cases counts_missing.txt]} "*r3b is missing*"
+    fails "counts: given twice" {counts::read [file join $cases counts_twice.txt]} "*given twice*"
+    fails "counts: missing file" {counts::read [file join $cases no_such.txt]} "*no such file*"
+    set committed [counts::read [file join $root cells bgr_core.counts]]
+    report "counts: the committed list reads" [dict exists $committed r2]
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
