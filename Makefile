@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bgr_core bgr_amp bgr_bias bgr_start ls_up tmux tbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic top test unit signoff plots clean
+.PHONY: all netlists logic top test unit signoff plots crossings clean
 
 all: netlists logic top
 
@@ -41,6 +41,12 @@ signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
+
+# CROSSINGS
+# Each block's shortest bench at the crossing corners of crossings/fieref.toml, once before
+# the corners count as closed; not part of the test target. Takes about an hour with two ngspice at once.
+crossings: netlists logic
+	tclsh scripts/crossings.tcl
 
 # DATASHEET PLOTS
 # From the records of the last whole signoff run; gnuplot comes from Debian (gnuplot-nox).

@@ -19,13 +19,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 tran 0.1u 250u
-meas tran m_off avg v(vbg) from=80u to=99u
-meas tran m_ioff avg i(vdda) from=80u to=99u
-meas tran m_final avg v(vbg) from=230u to=250u
-let pd_vbg_mv = 1e3*m_off
-let pd_idda_ua = -1e6*m_ioff
-let final_vbg_v = m_final
-print pd_vbg_mv pd_idda_ua final_vbg_v
-wrdata settle.dat vbg pd
+let idda = -i(vdda)
+wrdata settle.dat vbg pd idda
 .endc
 .end

@@ -309,6 +309,22 @@ proc measure::settle_time {times signal event edge level} {
     return [expr {max(0.0, $exit - $t0)}]
 }
 
+# PEAK
+
+# highest sample of a record
+proc measure::peak {times values} {
+    same_length $times $values
+    rising $times "time" 0
+    set highest [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value} {
+            error "value is not a number: '$value'"
+        }
+        set highest [expr {max($highest, $value)}]
+    }
+    return $highest
+}
+
 # GLITCH
 
 proc measure::glitch_pct {times signal ta tb tend} {

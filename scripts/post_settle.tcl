@@ -23,7 +23,19 @@ measure::post {
             [measure::column $data $event] $edge [measure::number $level LEVEL]]}]
         dict set figures settle_us [expr {max([dict get $figures settle_us], $settle)}]
 
-        # each of several events as settle_<file root>_us
+        # highest over the whole record, and over every event
+        if {![regexp {^[A-Za-z0-9_]+$} $signal]} {
+            error "signal $signal does not make a figure name"
+        }
+        set peak [measure::peak $times $values]
+        if {[dict exists $figures ${signal}_peak_v]} {
+            set peak_all [expr {max([dict get $figures ${signal}_peak_v], $peak)}]
+        } else {
+            set peak_all $peak
+        }
+        dict set figures ${signal}_peak_v $peak_all
+
+        # each of several events as settle_<file root>_us and <signal>_peak_<file root>_v
         if {$groups > 1} {
             set root [file rootname [file tail $name]]
             if {![regexp {^[A-Za-z0-9_]+$} $root]} {
@@ -33,6 +45,7 @@ measure::post {
                 error "two events read $root"
             }
             dict set figures settle_${root}_us $settle
+            dict set figures ${signal}_peak_${root}_v $peak
         }
     }
     set figures

@@ -153,6 +153,10 @@ set tc_cup [box [expr {1.19 + 1.5e-6 * 95 ** 2}] 1.19 [expr {1.19 + 1.5e-6 * 15 
 set settle_ramp [expr {(5e-6 + 4e-6 * log(100) - 3.0 / 3.3 * 10e-6) * 1e6}]
 set settle_pd [expr {60.5 - 2.1}]
 
+# peaks: the ramp case is highest at its last point, the PD case at the top of its bump
+set peak_ramp [expr {1.2 * (1 - exp(-195.0 / 4))}]
+set peak_pd [expr {1.2 * (1 - exp(-57.0 / 2)) + 0.024}]
+
 # READER
 
 section "reader" {
@@ -204,6 +208,23 @@ section "settle_time" {
     near "settle_time: settled before the event" {measure::settle_time [measure::scale $data time] [measure::column $data vbg] [measure::column $data vdda] rise 3.0} 0 0
     set data [load startup_slow.dat]
     fails "settle_time: still moving at the end" {measure::settle_time [measure::scale $data time] [measure::column $data vbg] [measure::column $data vdda] rise 3.0} "not settled*"
+}
+
+# PEAK
+
+section "peak" {
+    set data [load startup_pd.dat]
+    near "peak: bump after settling" {measure::peak [measure::scale $data time] [measure::column $data vbg]} $peak_pd 1e-6
+    set data [load startup_ramp.dat]
+    near "peak: highest at the end of the record" {measure::peak [measure::scale $data time] [measure::column $data vbg]} $peak_ramp 1e-6
+    near "peak: highest first" {measure::peak {0 1 2} {1.3 1.2 1.25}} 1.3 0
+    near "peak: highest last" {measure::peak {0 1 2} {1.25 1.2 1.3}} 1.3 0
+    near "peak: negative record" {measure::peak {0 1 2} {-0.3 -0.1 -0.2}} -0.1 0
+    fails "peak: garbled value" {measure::peak {0 1 2} {1.2 1.1V 1.0}} "*not a number*"
+    fails "peak: nan" {measure::peak {0 1 2} {1.2 nan 1.0}} "*not a number*"
+    fails "peak: lengths differ" {measure::peak {0 1 2} {1.2 1.1}} "*differ in length*"
+    fails "peak: one point" {measure::peak {0} {1.2}} "*fewer than 2*"
+    fails "peak: falling time" {measure::peak {2 1 0} {1.2 1.3 1.1}} "*does not increase*"
 }
 
 # GLITCH
@@ -273,13 +294,16 @@ section "post scripts" {
     post_fails "post_tc: usage" [post post_tc.tcl tc_cap.dat vbg] "*usage*"
 
     figures "post_settle: one event" [post post_settle.tcl -min_final 1.0 startup_ramp.dat vbg vdda rise 3.0] \
-        [dict create settle_us [list $settle_ramp 0.02]]
+        [dict create settle_us [list $settle_ramp 0.02] vbg_peak_v [list $peak_ramp 1e-6]]
+    set two_events [dict create settle_us [list $settle_pd 0.02] \
+        settle_startup_ramp_us [list $settle_ramp 0.02] settle_startup_pd_us [list $settle_pd 0.02] \
+        vbg_peak_v [list $peak_pd 1e-6] vbg_peak_startup_ramp_v [list $peak_ramp 1e-6] vbg_peak_startup_pd_v [list $peak_pd 1e-6]]
     figures "post_settle: worst of two, ramp first" \
-        [post post_settle.tcl -min_final 1.0 startup_ramp.dat vbg vdda rise 3.0 startup_pd.dat vbg pd fall 0.6] \
-        [dict create settle_us [list $settle_pd 0.02] settle_startup_ramp_us [list $settle_ramp 0.02] settle_startup_pd_us [list $settle_pd 0.02]]
+        [post post_settle.tcl -min_final 1.0 startup_ramp.dat vbg vdda rise 3.0 startup_pd.dat vbg pd fall 0.6] $two_events
     figures "post_settle: worst of two, release first" \
-        [post post_settle.tcl -min_final 1.0 startup_pd.dat vbg pd fall 0.6 startup_ramp.dat vbg vdda rise 3.0] \
-        [dict create settle_us [list $settle_pd 0.02] settle_startup_ramp_us [list $settle_ramp 0.02] settle_startup_pd_us [list $settle_pd 0.02]]
+        [post post_settle.tcl -min_final 1.0 startup_pd.dat vbg pd fall 0.6 startup_ramp.dat vbg vdda rise 3.0] $two_events
+    post_fails "post_settle: garbled file" [post post_settle.tcl -min_final 1.0 bad_text.dat vbg time rise 0.5] "*not a number*"
+    post_fails "post_settle: missing file" [post post_settle.tcl -min_final 1.0 nothere.dat vbg vdda rise 3.0] "*no data file*"
     post_fails "post_settle: not settled" [post post_settle.tcl -min_final 1.0 startup_slow.dat vbg vdda rise 3.0] "*not settled*"
     post_fails "post_settle: one event of two fails" \
         [post post_settle.tcl -min_final 1.0 startup_ramp.dat vbg vdda rise 3.0 startup_slow.dat vbg vdda rise 3.0] "*not settled*"

@@ -43,7 +43,7 @@ results table of the README.
 | TEST_OUT error, Vbe1 selected | 0.27 mV | 4 mV | testmode |
 | VBG glitch through test entry, selection and exit | 0.14 % | 1 % | testmode |
 | TEST_OUT current, test off, pad forced 0 to VDDA | 83 pA | 0.1 uA (own row) | isolation |
-| VDDA current in PD | 0.30 uA | | pd_release |
+| VDDA current in PD | 0.30 uA | 1 uA (own row) | pd_release |
 
 ## Power-down and supplies
 
