@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bgr_core bgr_amp bgr_bias bgr_start ls_up tmux tbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic gds layout-plot top test rules unit signoff plots mismatch clean
+.PHONY: all netlists logic gds layout-plot top test rules unit signoff plots mismatch crossings clean
 
 all: netlists logic top
 
@@ -70,6 +70,12 @@ signoff:
 # 200 fixed-seed samples of the top bench at tt on the schematic, split by group.
 mismatch: netlists logic
 	tclsh scripts/mismatch.tcl 200 4
+
+# CROSSINGS
+# Each block's shortest bench at the crossing corners of crossings/fieref.toml, once before
+# the corners count as closed; not part of the test target. Takes about an hour with two ngspice at once.
+crossings: netlists logic
+	tclsh scripts/crossings.tcl
 
 # DATASHEET PLOTS
 # From the records of the last whole signoff run; gnuplot comes from Debian (gnuplot-nox).
