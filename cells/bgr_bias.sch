@@ -92,12 +92,12 @@ C {lab_pin.sym} 1620 -230 0 1 {name=l58 lab=VDDA}
 C {lab_pin.sym} 1620 -170 0 1 {name=l59 lab=PBT}
 C {lab_pin.sym} 1620 -200 0 1 {name=l60 lab=VDDA}
 T {test off: PBT to VDDA} 1660 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MK l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MK l=200u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 200 0 0 {name=l61 lab=KICK}
 C {lab_pin.sym} 1620 170 0 1 {name=l62 lab=PB}
 C {lab_pin.sym} 1620 230 0 1 {name=l63 lab=VSSA}
 C {lab_pin.sym} 1620 200 0 1 {name=l64 lab=VSSA}
-T {start-up kick: about 1 uA out of PB} 1660 190 0 0 0.2 0.2 {}
+T {start-up kick: a weak pull on PB; at l=20u the output source overshot VBG to 1.62 V on PD release} 1660 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MPD1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -200 0 0 {name=l65 lab=PDL}
 C {lab_pin.sym} 2020 -230 0 1 {name=l66 lab=VDDA}
