@@ -4,8 +4,10 @@
 .include benches/inc/mission_pins.inc
 .include benches/inc/dut.inc
 * The sparse solver, since KLU gives no .noise results. With its default pivot threshold it
-* found no operating point of the unit-by-unit resistor string within minutes.
-.option sparse pivrel=1e-5
+* found no operating point of the unit-by-unit resistor string within minutes; the rppd
+* units' thermal nodes, which carry nothing with self-heating off, get a 1e15 Ohm shunt
+* (1 fA at 1 V) so that the matrix is not singular.
+.option sparse pivrel=1e-5 rshunt=1e15
 
 .control
 * a summary at every point gives each device's share, for the largest contributors

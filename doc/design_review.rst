@@ -3,6 +3,9 @@ Design review
 
 The plan was reviewed before design against the specification. Findings 1 to 10 are
 those of the design review of the plan; R2.1 and R2.2 come from a second reading of it.
+Findings 13 to 15 come from the review of the drawn core, the model and CI time (11 and 12
+concern the model, which is not built yet). M1 to M6 come from the review of the first cut
+on the schematic.
 Each fix was taken into the plan and then into the circuit. The last column names the
 bench or run that covers the fix. Benches in it run at every corner in CI unless the
 column says otherwise.
@@ -31,17 +34,17 @@ column says otherwise.
      - With R3 in the core the zero-slope condition moves; the card's ratios gave
        1.14 V and -150 ppm/C.
      - serious
-     - R1/R2 = 8.55 and R1/R3 = 0.15 were solved together from temperature sweeps of
-       the core, and are kept on transistors.
+     - Both ratios were solved together from temperature sweeps on transistors, and are
+       now whole counts of one rppd unit (finding 13): R1/R2 = 26/3, R1/R3 = 26/152.
      - tc at every corner and both supplies; top at tt.
    * - 3
      - Offset reaches VBG with G = 1/(beta_B - beta_A), about 10.7; with 3x3 clusters the
        30-run sigma would exceed 14 mV about 3 % of the time.
      - serious
-     - 4x4 clusters (Q1 = 16, Q2 = 128 separate instances); input pair 240 um2 per side;
-       long NMOS mirror in strong inversion.
-     - vbg_sigma (30 runs: 10.6 mV in the CI run named in the README); loop prints
-       one_over_beta (10.9 at tt).
+     - 4x4 clusters (Q1 = 16, Q2 = 128 separate instances); input pair 480 um2 per side
+       (M2); long NMOS mirror in strong inversion.
+     - vbg_sigma (30 runs, in the CI run named in the README); make mismatch (200 runs,
+       outside CI, 8.55 mV); loop prints one_over_beta.
    * - 4
      - A latching level shifter could hold PD = 1, or a selection, after VDDD is lost, or
        power up in a random state.
@@ -100,3 +103,72 @@ column says otherwise.
      - tbuf gates its header, bias and both output devices with TENH.
      - isolation prints pad_leak_ua over the forced sweep and tbuf_off_ua (rows
        isolation_pad_leak and isolation_tbuf_off).
+   * - 13
+     - The ratios lived as single-device lengths in the schematic and as a constant in the
+       tc script; drawn units need whole counts, and LVS does not compare resistor bodies,
+       so schematic, layout and tc could disagree unseen.
+     - serious
+     - One count list, cells/bgr_core.counts, read by layout/bgr_core.py, by
+       scripts/bgr_core_sch.tcl (which types out cells/bgr_core.sch unit by unit) and by the
+       tc bench's PTAT formula. R2 is 3 units, so R1 is 26 units (R1/R2 = 8.67) and R3 was
+       re-solved to 152 units for the corners (M3).
+     - make test regenerates the schematic and compares it with the committed one; tc on
+       the schematic (signoff/fieref.toml) and on the extraction (signoff/bgr_core.toml)
+       give the same figures at every corner.
+   * - 14
+     - Capacitance-only extraction hides strap resistance in series with the resistors.
+     - serious
+     - R2's three units sit together at the centre of the string; VA and VB are sensed at
+       the cluster straps and at R2's top end; layout/bgr_core.py prints each branch's
+       strap resistance (R2: 6.8 Ohm, 0.062 % of R2; R1: 362 to 375 Ohm, mostly vias).
+     - A tc run outside CI with those resistances inserted, recorded in doc/failures.md
+       (the strap entry): VBG +1.6 to +4.5 mV, worst TC 24.3 ppm/C at ss_cold.
+   * - 15
+     - Every whole-macro temperature point was its own ngspice session; the drawn core
+       adds hundreds of units and dummy HBTs to every bench.
+     - serious
+     - tc holds the logic's outputs (benches/inc/logic_held.inc) and steps the whole
+       temperature grid in one session; the transient benches use KLU; one extracted TC
+       sweep at ss_cold was timed first (about 10 s a point).
+     - CI wall time recorded in README.
+   * - M1
+     - Noise at ff_hot read 536 nV/rtHz against 600, an 11 % margin.
+     - minor
+     - Input pair doubled to 96/5 um per side (deeper weak inversion), which the mismatch
+       also needed; the largest contributors are printed by the noise bench.
+     - noise at every corner (row noise_10k; 458 nV/rtHz at ff_hot on the schematic).
+   * - M2
+     - vbg_sigma read 10.6 mV from 30 runs, over the plan's 10 mV trigger for larger
+       clusters.
+     - serious
+     - Input pair 96/5 um per side (twice the area). The 200-run split puts the HBT
+       clusters first (7.1 mV), then the amplifier (4.8 mV), the rest 0.8 mV.
+     - make mismatch (200 runs, outside CI): 8.55 mV; vbg_sigma (30 runs) in CI.
+   * - M3
+     - Worst TC read 24.7 ppm/C at ss_cold with the ratios centred on tt.
+     - minor
+     - R3 re-solved for the lowest worst corner: 152 units, which tilts tt slightly
+       negative and balances ss_cold against ff_hot.
+     - tc and tc_extracted at every corner: 8.5, 17.1 and 15.5 ppm/C at tt, ss_cold and
+       ff_hot (3.0 V) on the schematic and on the extraction.
+   * - M4
+     - VBG overshoots to 1.42 V on a 10 us VDDA ramp and to 1.62 V on the release of PD
+       at ss_cold, above the 1.32 V top of the 1.2 V domain.
+     - serious
+     - Kick on PB weakened (l = 200 um): 1.43 V on PD release at ss_cold. The overshoot on
+       the ramp is not mended: the second stage's gate sits near VSSA while the core
+       starts and needs microseconds to reach its bias, while the output source charges
+       VBG. The attempts are listed in doc/failures.md.
+     - ramp_fast, ramp_slow, pd_release and vddd_loss print vbg_peak_v (rows vbg_peak_*,
+       the missed ones in signoff/pending with their figures).
+   * - M5
+     - No figure gave the VDDA current in power-down.
+     - minor
+     - pd_release prints pd_idda_ua before the release.
+     - pd_release at every corner (row pd_idda, at most 1 uA).
+   * - M6
+     - The corners never crossed: ls_up at low VDDD against high VDDA when cold, headroom
+       and leakage when hot at low VDDA, passives opposite to the MOS corner.
+     - minor
+     - make crossings runs each block's shortest bench at those crossings, outside CI.
+     - doc/crossings.md.

@@ -113,8 +113,66 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
 - Cause: the extraction adds the core's unit-to-unit nodes and about 4,400 coupling
   capacitors, and ngspice's default sparse solver factors the larger matrix slowly. The tc
   deck, which selects KLU, runs a point in about 10 s on the extraction.
-- Fix: not made yet. The same top deck with option klu added ran in 12 s with the same
-  figures; the other benches still need the solver chosen for them (KLU cannot run .noise).
+- Fix, in part: every bench but noise runs with KLU (signoff/fieref.toml's spice options),
+  and the top bench on the extraction then took 19 s. Noise cannot: KLU runs no .noise, and
+  with the sparse solver no operating point of the extracted macro came within 400 s, with
+  plain Newton, node sets, a pivot threshold of 1e-5, a 1e15 Ohm shunt or a transient
+  operating point with ramped sources. signoff/fieref.toml therefore still simulates
+  bgr_core's schematic, and the extracted core is simulated in its own configuration,
+  signoff/bgr_core.toml, where tc gives the schematic's figures to 0.1 ppm/C. The item
+  stands in signoff/pending.
+
+## Operating points lost with the resistor string in units
+
+- Seen: once R1, R2 and R3 were chains of 3.6 kOhm units, the noise bench took 3 to 10 min
+  a corner and the loop bench at ff_hot ran out of time, where one device per resistor had
+  taken seconds. ngspice reported a singular matrix at chain nodes and "the temperature
+  limiting function received NaN".
+- Cause: each rppd unit brings internal nodes of its r3_cmc model and a thermal node that
+  carries nothing with self-heating off; node sets from a settled transient reach the chain
+  nodes but not those, so the first Newton step started inconsistent, and gmin and source
+  stepping then took minutes or failed.
+- Fix: the small-signal benches try the plain operating point first and fall back to the
+  settled node sets only if VBG is parked or the run fails (scripts/op_bench.tcl); KLU for
+  the loop and PSRR benches; noise keeps the sparse solver with a pivot threshold of 1e-5,
+  which found the operating point in 1 to 10 s at every corner.
+
+## A dummy HBT stalled one extracted TC point
+
+- Seen: tc on the extracted core at ff_hot, 3.6 V stopped at -40 C with "timestep too
+  small", naming a dummy npn13G2 of the ring, 5 us into the VDDA ramp.
+- Cause: the dummies sit at zero current, where the HBT's self-heating node is hard for
+  the solver, as the plan expected.
+- Fix: tc.sp starts each point without an operating point (every source starts at zero) and
+  runs a point once more with a 0.05 us step limit when its record stops short. The same
+  point then settled at 1.21601 V.
+
+## VBG overshoots the 1.2 V domain at start-up
+
+- Seen: on a 10 us VDDA ramp VBG reaches 1.42 V at ss_cold and 1.37 V at tt, and on the
+  release of PD 1.62 V at ss_cold, before it settles at 1.22 V. The column ADCs take VBG in
+  the 1.2 V domain, whose top is 1.32 V.
+- Cause, two parts. The kick on PB overdrove the output source while the start-up
+  injected, so VBG rose at several volts a microsecond. Then, near the operating point, the
+  second stage's gate (D1) sits close to VSSA, because the core holds VA above VB until it
+  conducts, and with a loop feedback factor of about 0.1 an overshoot of 0.2 V gives the
+  input pair only 20 mV; D1 takes about 2 us to reach its bias, while the output source,
+  1.4 times the core load, keeps charging the 22 pF on VBG.
+- Attempts, each on ramp_fast or pd_release at ss_cold, schematic:
+  1. Kick devices MK and MKC three times weaker (l = 60 um): ramp peak 1.430 V (worse).
+  2. Amplifier tail 6 to 10 uA: ramp peak 1.424 V.
+  3. Miller capacitor 4 to 2 pF: 1.426 V; with the 10 uA tail, 1.422 V.
+  4. CF 20 to 40 pF: 1.401 V. Second-stage device a quarter of its area: 1.406 V.
+  5. RC soft start on the output source's gate (200 kOhm or 400 kOhm with 10 pF to VDDA):
+     1.65 V and 1.49 V (worse: the source came in after the release, with D1 still low).
+  6. Kick on PB only weakened (MK l = 200 um, MKC unchanged): PD release 1.43 V at ss_cold
+     (from 1.62 V), 1.42 V at tt, 1.38 V at ff_hot; the ramp peak stays 1.42 V at ss_cold
+     and rises to 1.40 V at tt. Taken, with the start-up margins unchanged (drive at least
+     7.5 uA, release 0.35 V under the operating point at ss_cold).
+- Open: the rows vbg_peak_ramp_fast, vbg_peak_pd_release and vbg_peak_vddd_loss stay in
+  signoff/pending with their figures. A mend needs the second stage held near its bias
+  through the start-up (a clamp on D1) or the output source limited until the loop
+  regulates, and a new round of the start-up benches.
 
 ## Space between two wide lines not measured
 
