@@ -1,5 +1,7 @@
 * fieref test buffer loop: VBG selected, 30 pF and 100 kOhm at the pad
 .include benches/inc/buf_path.inc
+* the sparse solver with the settings of the noise bench: KLU lost these operating points
+.option sparse pivrel=1e-5 rshunt=1e15
 
 * SUPPLIES
 vdda vdda_s 0 {vdd}

@@ -2,6 +2,8 @@
 * Tian's probe takes two AC analyses, and the co-simulated logic allows one per session,
 * so the leaves are wired as in the top level with the logic's outputs low.
 .include benches/inc/leaves.inc
+* the sparse solver with the settings of the noise bench: KLU lost these operating points
+.option sparse pivrel=1e-5 rshunt=1e15
 xstart vbg kick va vdda vdda 0 bgr_start
 
 * probe: Vi from vbg (+) to the amplifier output, Ii into vbg

@@ -3,6 +3,8 @@
 .include benches/inc/supplies_dc.inc
 .include benches/inc/mission_pins.inc
 .include benches/inc/dut.inc
+* the sparse solver with the settings of the noise bench: KLU lost these operating points
+.option sparse pivrel=1e-5 rshunt=1e15
 
 .control
 ac dec 20 10 100meg

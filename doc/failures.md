@@ -113,7 +113,7 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
 - Cause: the extraction adds the core's unit-to-unit nodes and about 4,400 coupling
   capacitors, and ngspice's default sparse solver factors the larger matrix slowly. The tc
   deck, which selects KLU, runs a point in about 10 s on the extraction.
-- Fix, in part: every bench but noise runs with KLU (signoff/fieref.toml's spice options),
+- Fix, in part: the transient benches run with KLU (signoff/fieref.toml's spice options),
   and the top bench on the extraction then took 19 s. Noise cannot: KLU runs no .noise, and
   with the sparse solver no operating point of the extracted macro came within 400 s, with
   plain Newton, node sets, a pivot threshold of 1e-5, a 1e15 Ohm shunt or a transient
@@ -133,9 +133,12 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   nodes but not those, so the first Newton step started inconsistent, and gmin and source
   stepping then took minutes or failed.
 - Fix: the small-signal benches try the plain operating point first and fall back to the
-  settled node sets only if VBG is parked or the run fails (scripts/op_bench.tcl); KLU for
-  the loop and PSRR benches; noise keeps the sparse solver with a pivot threshold of 1e-5,
-  which found the operating point in 1 to 10 s at every corner.
+  settled node sets only if VBG is parked or the run fails (scripts/op_bench.tcl). The
+  small-signal benches (noise, psrr, loop, buf_loop) use the sparse solver with a pivot
+  threshold of 1e-5 and a 1e15 Ohm shunt at every node, which gives the idle thermal nodes
+  a path (1 fA at 1 V) and left every figure unchanged where both ran; the operating point
+  then came in 3 to 13 s at every corner. KLU, which runs the transients fast, lost the AC
+  operating points at ss_cold and ff_hot.
 
 ## A dummy HBT stalled one extracted TC point
 
