@@ -1,6 +1,11 @@
 * fieref tc: settled VBG, output source against core load and second-stage current at each temperature
 .include spice/fieref.spice
-.include benches/inc/supplies.inc
+* VDDA ramps in 50 us: on the 10 us ramp an HBT of the extracted core could stall the
+* solver at -40 C and 105 C; the settled VBG is the same
+vdda vdda_s 0 pwl(0 0 2u 0 52u {vdd})
+rdda vdda_s vdda 0.5
+vddd vddd_s 0 pwl(0 0 1u {vddd})
+rddd vddd_s vddd 1
 .include benches/inc/mission_pins.inc
 .include benches/inc/dut.inc
 .include benches/inc/logic_held.inc
@@ -9,13 +14,18 @@
 .control
 foreach temperature -40 -25 -10 5 20 27 35 50 65 80 95 105
   option temp=$temperature
-  tran 0.2u 150u uic
-  * a dummy HBT of the extracted core can stall the solver on the ramp: once more with a
-  * shorter step
+  tran 0.2u 150u
+  * if the solver stalls all the same: once more with a shorter step, then once more
+  * without the operating point at zero (every source starts at zero)
   let stop = time[length(time) - 1]
   if stop < 149.9u
     destroy all
-    tran 0.2u 150u 0 0.05u uic
+    tran 0.2u 150u 0 0.05u
+    let stop = time[length(time) - 1]
+    if stop < 149.9u
+      destroy all
+      tran 0.2u 150u 0 0.05u uic
+    end
   end
   meas tran m_vbg avg v(vbg) from=120u to=150u
   meas tran m_vbe avg v(xdut.va) from=120u to=150u

@@ -140,15 +140,16 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   then came in 3 to 13 s at every corner. KLU, which runs the transients fast, lost the AC
   operating points at ss_cold and ff_hot.
 
-## A dummy HBT stalled one extracted TC point
+## HBTs of the extracted core stalled TC points
 
-- Seen: tc on the extracted core at ff_hot, 3.6 V stopped at -40 C with "timestep too
-  small", naming a dummy npn13G2 of the ring, 5 us into the VDDA ramp.
-- Cause: the dummies sit at zero current, where the HBT's self-heating node is hard for
-  the solver, as the plan expected.
-- Fix: tc.sp starts each point without an operating point (every source starts at zero) and
-  runs a point once more with a 0.05 us step limit when its record stops short. The same
-  point then settled at 1.21601 V.
+- Seen: tc on the extracted core stopped with "timestep too small" on the VDDA ramp, first
+  at ff_hot, 3.6 V, -40 C, and, once the points started without an operating point, at
+  several temperatures of tt and at 105 C of ff_hot, naming npn13G2 instances of Q1 and Q2.
+- Cause: not isolated further than the HBTs' self-heating nodes while the start-up
+  injects, with the extracted wiring capacitance; the schematic never stalled.
+- Fix: tc ramps VDDA in 50 us instead of 10 us (the settled VBG at 150 us is the same to
+  1 uV where both ran), and a point that stops short runs once more with a 0.05 us step
+  limit, then once more from zero without an operating point.
 
 ## VBG overshoots the 1.2 V domain at start-up
 
