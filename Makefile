@@ -74,8 +74,9 @@ mismatch: netlists logic
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of crossings/fieref.toml, once before
 # the corners count as closed; not part of the test target. Takes about an hour with two ngspice at once.
+CORES ?= 2
 crossings: netlists logic
-	tclsh scripts/crossings.tcl
+	tclsh scripts/crossings.tcl $(CORES)
 
 # DATASHEET PLOTS
 # From the records of the last whole signoff run; gnuplot comes from Debian (gnuplot-nox).

@@ -4,6 +4,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set config crossings/fieref.toml
 set out build/crossings
+# benches at once: make crossings CORES=N
+set cores [expr {[llength $argv] ? [lindex $argv 0] : 2}]
+if {![string is integer -strict $cores] || $cores < 1} {
+    puts stderr "usage: crossings.tcl \[CORES\]"
+    exit 2
+}
 
 # BENCHES
 # ls_up and tmux: testmode, vddd_loss. Start-up: startup_dc, ramp_fast, pd_release. Core
@@ -67,7 +73,7 @@ foreach row [read_rows $config] {
 }
 
 # RUNS
-# signoff runs at most two benches at once (-j 2), so at most two ngspice
+# signoff runs at most CORES benches at once, so at most CORES ngspice
 file delete -force $out
 file mkdir $out
 set results {}
@@ -75,7 +81,7 @@ set failures {}
 foreach {crossing extra} $crossings {
     set log [file join $out $crossing.log]
     set command [list signoff sim $config {*}$benches {*}$extra --corner $crossing \
-        --samples 0 -j 2 --out [file join $out $crossing]]
+        --samples 0 -j $cores --out [file join $out $crossing]]
     puts "running $crossing"
     # signoff exits 1 for a missed row as well as for a failed bench: its lines tell which
     catch {exec {*}$command >& $log}
