@@ -6,7 +6,9 @@ tester a key-locked path to read VBG and Vbe1 at an analog pad.
 
 The core is a scaled op-amp bandgap: a 1:8 pair of diode-connected npn13G2 clusters (16 and
 128 separate instances, so the kit's per-instance spread averages out), with R1, R2 and a
-scale pair R3 that lifts the HBT's low zero-TC voltage to 1.20 V. A two-stage Miller
+scale pair R3 that lifts the HBT's low zero-TC voltage to 1.22 V. Every resistor is a chain
+of one rppd unit, in the counts of cells/bgr_core.counts (R1 26, R2 3, R3 152), which the
+layout script, the schematic generator and the tc bench all read. A two-stage Miller
 amplifier drives VBG, and its output source follows a PTAT current reference that tracks the
 core's own load. The test logic is synthesisable SystemVerilog behind four non-latching
 level shifters.
@@ -112,6 +114,15 @@ series wiring of each resistor branch from its drawn widths and the high-end she
 resistances of the kit's Magic extraction rules. signoff/bgr_core.toml checks DRC and LVS of
 the core and runs the tc bench with the core extracted and the other blocks as schematics.
 
+Its series wiring, as printed by the layout script from its drawn widths, is 375 and
+362 Ohm for R1A and R1B, 6.8 Ohm for R2 (0.062 % of R2) and 781 and 761 Ohm for R3A and
+R3B, mostly vias. The extraction is capacitance only, so no bench sees it. One tc run
+outside CI on the schematic, with these resistances inserted in series with each branch
+and a temperature coefficient of 3.9e-3/K (an estimate for the metal and vias, not a kit
+figure), moved VBG up by 1.6 mV at ff_hot and 4.5 mV at ss_cold and the TC from 17.1 to
+24.1 ppm/C at ss_cold and from 15.5 to 8.4 ppm/C at ff_hot (3.0 V): the straps tilt VBG
+upwards with temperature. The tc bench does not include them.
+
 ![bgr_core layout](doc/plots/bgr_core_layout.png)
 
 The layout plot is rendered in batch by the same script (`make layout-plot`).
@@ -123,6 +134,8 @@ make          # netlists from the schematics, the logic, the core's GDS, then th
 make gds      # build/gds/bgr_core.gds from layout/bgr_core.py and the count list
 make test     # CI's check: measurement, logic and rule tests, the core's own rule check, then signoff on each configuration
 make rules    # LU.b and the wide-line spacing measured on build/gds/bgr_core.gds
+make mismatch # 200 fixed-seed samples at tt, split by group (outside CI)
+make crossings CORES=6  # each block's shortest bench at the crossing corners (outside CI)
 ```
 
 `make test` needs the tools installed on this machine: ngspice, xschem, Icarus Verilog,
