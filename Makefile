@@ -44,7 +44,8 @@ signoff:
 
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of crossings/fieref.toml, once before
-# the corners count as closed; not part of the test target. Takes about an hour with two ngspice at once.
+# the corners count as closed; not part of the test target. About 100 minutes, two
+# ngspice at once.
 crossings: netlists logic
 	tclsh scripts/crossings.tcl
 

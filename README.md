@@ -37,8 +37,9 @@ level shifters.
 
 The leaf cells are xschem schematics in cells/, the top level is spice/fieref.spice, and
 the benches are ngspice decks in benches/. doc/datasheet.md has the pins, the tester
-procedure and the PTAT formula, doc/design_review.rst the review table, and
-doc/failures.md the design failures met so far.
+procedure and the PTAT formula, doc/design_review.rst the review table,
+doc/failures.md the design failures met so far, and doc/crossings.md the runs at the
+crossing corners.
 
 ## Results
 
@@ -103,8 +104,9 @@ During a 10 us VDDA ramp VBG overshoots before it settles, to 1.40 V at ss_cold 
 ## Use
 
 ```
-make          # netlists from the schematics, the logic, then the typical top bench
-make test     # CI's check: measurement and logic tests, then signoff run on each configuration
+make           # netlists from the schematics, the logic, then the typical top bench
+make test      # CI's check: measurement and logic tests, then signoff run on each configuration
+make crossings # each block's shortest bench at the crossing corners, outside CI
 ```
 
 `make test` needs the tools installed on this machine: ngspice, xschem, Icarus Verilog,
