@@ -73,7 +73,8 @@ mismatch: netlists logic
 
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of crossings/fieref.toml, once before
-# the corners count as closed; not part of the test target. Takes about an hour with two ngspice at once.
+# the corners count as closed; not part of the test target. About 100 minutes with two
+# ngspice at once (CORES=2), about 20 with six.
 CORES ?= 2
 crossings: netlists logic
 	tclsh scripts/crossings.tcl $(CORES)

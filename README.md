@@ -39,8 +39,9 @@ level shifters.
 
 The leaf cells are xschem schematics in cells/, the top level is spice/fieref.spice, and
 the benches are ngspice decks in benches/. doc/datasheet.md has the pins, the tester
-procedure and the PTAT formula, doc/design_review.rst the review table, and
-doc/failures.md the design failures met so far.
+procedure and the PTAT formula, doc/design_review.rst the review table,
+doc/failures.md the design failures met so far, and doc/crossings.md the runs at the
+crossing corners.
 
 ## Results
 
