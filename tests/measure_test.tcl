@@ -2,40 +2,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts session.tcl]
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 # HARNESS
-
-proc report {name ok {detail ""}} {
-    if {$ok} {
-        incr ::passed
-        puts "pass $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc near {name script expected tolerance} {
-    if {[catch {uplevel 1 $script} value]} {
-        report $name 0 "error: $value"
-    } elseif {![string is double -strict $value] || !(abs($value - $expected) <= $tolerance)} {
-        report $name 0 "got $value, expected $expected within $tolerance"
-    } else {
-        report $name 1
-    }
-}
-
-proc fails {name script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        report $name 0 "no error, gave $message"
-    } elseif {![string match -nocase $pattern $message]} {
-        report $name 0 "wrong error: $message"
-    } else {
-        report $name 1
-    }
-}
 
 # a setup step that fails counts as one failed case, and the rest of its section is skipped
 proc section {name body} {

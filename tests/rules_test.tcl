@@ -4,30 +4,9 @@ source [file join $root scripts rules.tcl]
 set folder [file join $root build rules_test]
 file delete -force $folder
 file mkdir $folder
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 # HARNESS
-
-proc report {name ok {detail ""}} {
-    if {$ok} {
-        incr ::passed
-        puts "pass $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc fails {name script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        report $name 0 "no error"
-    } elseif {![string match -nocase $pattern $message]} {
-        report $name 0 "wrong error: $message"
-    } else {
-        report $name 1
-    }
-}
 
 # runs rules.tcl; returns exit code, stdout and stderr
 proc rules_run {args} {
