@@ -89,12 +89,12 @@ column says otherwise.
      - faults (CI time per run).
    * - R2.1
      - With R3 in the core, VBG - Vbe1 is not PTAT: read as PTAT from 27 C it is 22 C
-       off at 105 C by the plan's numbers (18 C in the tc bench, ptat_plain_error_c).
+       off at 105 C by the plan's numbers (20 C in the tc bench, ptat_plain_error_c).
      - serious
-     - The tester takes PTAT as VBG - (1 + R1/R3) Vbe1 with R1/R3 = 0.15; the datasheet
+     - The tester takes PTAT as VBG - (1 + R1/R3) Vbe1 with R1/R3 = 26/152; the datasheet
        gives that formula and the pass windows come from it.
      - tc prints ptat_27_v and ptat_error_c, the temperature error of that reading over
-       -40 to 105 C (row ptat_reading, 5.1 C at every corner on the schematic); the
+       -40 to 105 C (row ptat_reading, 5.0 C at every corner on the schematic); the
        model's check is pending with the model.
    * - R2.2
      - The isolation row sees only VBG: a tbuf output device left on, or its bias left
@@ -121,8 +121,8 @@ column says otherwise.
      - R2's three units sit together at the centre of the string; VA and VB are sensed at
        the cluster straps and at R2's top end; layout/bgr_core.py prints each branch's
        strap resistance (R2: 6.8 Ohm, 0.062 % of R2; R1: 362 to 375 Ohm, mostly vias).
-     - A tc run outside CI with those resistances inserted, recorded in doc/failures.md
-       (the strap entry): VBG +1.6 to +4.5 mV, worst TC 24.3 ppm/C at ss_cold.
+     - A tc run outside CI with those resistances inserted, recorded in the README
+       (section Drawn core): VBG +1.6 to +4.5 mV, worst TC 24.3 ppm/C at ss_cold.
    * - 15
      - Every whole-macro temperature point was its own ngspice session; the drawn core
        adds hundreds of units and dummy HBTs to every bench.

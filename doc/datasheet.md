@@ -28,20 +28,20 @@ results table of the README.
 
 | figure | value | limit | bench |
 |---|---|---|---|
-| VBG | 1.2008 V | 1.15 to 1.25 V | top |
+| VBG | 1.2201 V | 1.15 to 1.25 V | top |
 | VDDA current, test mode off | 27.96 uA | 50 uA | top |
-| TC, box, -40 to 105 C | 10.53 ppm/C (3.0 V), 10.63 ppm/C (3.6 V) | 75 ppm/C | tc |
-| PSRR from VDDA | 56.1 dB at 10 kHz, 28.7 dB at 1 MHz | 40 dB, 20 dB | psrr |
-| output noise | 483 nV/rtHz at 10 kHz | 600 nV/rtHz | noise |
-| settling, 10 us VDDA ramp | 1.82 us from VDDA = 3.0 V | 50 us | ramp_fast |
+| TC, box, -40 to 105 C | 8.50 ppm/C (3.0 V), 8.33 ppm/C (3.6 V), the same on the extracted core | 75 ppm/C | tc |
+| PSRR from VDDA | 58.0 dB at 10 kHz, 28.6 dB at 1 MHz | 40 dB, 20 dB | psrr |
+| output noise | 416 nV/rtHz at 10 kHz | 600 nV/rtHz | noise |
+| settling, 10 us VDDA ramp | 3.73 us from VDDA = 3.0 V | 50 us | ramp_fast |
 | settling, 1 ms VDDA ramp | settled before VDDA = 3.0 V | 50 us | ramp_slow |
-| settling after PD release | 2.93 us | 50 us | pd_release |
-| settling after VDDD loss | 2.82 us | 50 us | vddd_loss |
-| loop phase margin | 75.7 deg at 72.7 kHz | 45 deg | loop |
-| test buffer phase margin | 68.3 deg at 555 kHz | 45 deg | buf_loop |
+| settling after PD release | 6.12 us | 50 us | pd_release |
+| settling after VDDD loss | 6.01 us | 50 us | vddd_loss |
+| loop phase margin | 71.7 deg at 90.1 kHz | 45 deg | loop |
+| test buffer phase margin | 68.2 deg at 554 kHz | 45 deg | buf_loop |
 | TEST_OUT error, VBG selected | 0.30 mV | 4 mV | testmode |
 | TEST_OUT error, Vbe1 selected | 0.27 mV | 4 mV | testmode |
-| VBG glitch through test entry, selection and exit | 0.14 % | 1 % | testmode |
+| VBG glitch through test entry, selection and exit | 0.13 % | 1 % | testmode |
 | TEST_OUT current, test off, pad forced 0 to VDDA | 83 pA | 0.1 uA (own row) | isolation |
 | VDDA current in PD | 0.30 uA | 1 uA (own row) | pd_release |
 
@@ -52,10 +52,12 @@ current left is leakage plus the load of the PD level shifter. On release, the s
 circuit injects into the bias and the core until VBG passes its release level (0.79 V at
 tt, startup_dc) and then turns off.
 
-On a fast VDDA ramp VBG overshoots before it settles: to 1.40 V at ss_cold, 1.35 V at tt
-and 1.25 V at ff_hot for a 10 us ramp (ramp_fast bench records of the CI run given in the
-README, plot doc/plots/startup_ramp.png). An ADC that samples VBG must wait for the
-settling time.
+VBG overshoots before it settles, above the 1.32 V top of the 1.2 V domain: to 1.42 V at
+ss_cold, 1.40 V at tt and 1.33 V at ff_hot on a 10 us VDDA ramp, and to 1.43 V at ss_cold,
+1.42 V at tt and 1.38 V at ff_hot on the release of PD (ramp_fast and pd_release records of
+the CI run given in the README, plot doc/plots/startup_ramp.png). On a 1 ms ramp the peak
+is 1.243 V at tt. An ADC that takes VBG must tolerate the overshoot or wait for the
+settling time; the rows for it are open.
 
 VDDA may rise before VDDD, and VDDD may be absent for good. Without VDDD every level
 shifter output is low, so the macro is enabled and the test path is off. Losing VDDD at any
@@ -106,15 +108,15 @@ after each selection frame at 10 MHz.
 
 ### PTAT reading
 
-The core sets VBG = (1 + R1/R3) Vbe1 + (R1/R2) dVbe, with the designed ratios
-R1/R3 = 0.15 and R1/R2 = 8.55. VBG - Vbe1 is therefore not PTAT: it carries 0.15 Vbe1,
-which falls with temperature. The tester takes PTAT as
+The core sets VBG = (1 + R1/R3) Vbe1 + (R1/R2) dVbe, with ratios of rppd unit counts
+R1/R3 = 26/152 = 0.171 and R1/R2 = 26/3 = 8.67. VBG - Vbe1 is therefore not PTAT: it
+carries 0.171 Vbe1, which falls with temperature. The tester takes PTAT as
 
-    PTAT = VBG - 1.15 Vbe1
+    PTAT = VBG - 1.171 Vbe1
 
 and converts it to temperature as T = (PTAT / PTAT_27) x 300.15 K, with PTAT_27 the reading
-of the same part at 27 C. At typical, PTAT_27 = 0.4707 V, and over -40 to 105 C this
-reading is within 5.1 C of the true temperature (tc bench, figure ptat_error_c, at 3.0 V
-and 3.6 V). The error is 5.1 C at every corner of the CI run, against the project's own
+of the same part at 27 C. At typical, PTAT_27 = 0.4769 V, and over -40 to 105 C this
+reading is within 5.0 C of the true temperature (tc bench, figure ptat_error_c, at 3.0 V
+and 3.6 V). The error is 5.0 C at every corner of the CI run, against the project's own
 row ptat_reading (8 C). Temperature windows drawn from PTAT must allow it. Read the same
-way, VBG - Vbe1 alone is off by 18 C (tc bench, figure ptat_plain_error_c, at tt).
+way, VBG - Vbe1 alone is off by 20 C (tc bench, figure ptat_plain_error_c, at tt).
