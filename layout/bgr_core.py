@@ -387,22 +387,21 @@ def main():
             raise SystemExit(f"npn13G2 in {HBT_GDS} has its {name} pin elsewhere than the straps assume")
     gap = 2.4   # substrate-tie stripe between clusters
     side = 3 * cluster + 2
-    offsets = []
-    position = 0.0
-    for index in range(side):
-        offsets.append(position)
-        position += cell_w
-        if index in (cluster, 2 * cluster):
-            position += gap
+
+    def offsets_at(pitch):
+        offsets = []
+        position = 0.0
+        for index in range(side):
+            offsets.append(position)
+            position += pitch
+            if index in (cluster, 2 * cluster):
+                position += gap
+        return offsets
+
+    offsets = offsets_at(cell_w)
     span_x = offsets[-1]
     column_x = [offset - span_x / 2 for offset in offsets]
-    row_offsets = []
-    position = 0.0
-    for index in range(side):
-        row_offsets.append(position)
-        position += cell_h
-        if index in (cluster, 2 * cluster):
-            position += gap
+    row_offsets = offsets_at(cell_h)
 
     # VERTICAL PLAN (y grows upward): input pair, HBT array, resistor array
     pair_w, pair_l, fingers = counts["pair_w"], counts["pair_l"], counts["pair_fingers"]

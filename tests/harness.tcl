@@ -31,3 +31,18 @@ proc fails {name script pattern} {
         report $name 1
     }
 }
+
+# a command's result {code stdout stderr} that must fail with this exit code, print nothing
+# on stdout and give one error line matching the pattern
+proc exits_with {name result expected pattern} {
+    lassign $result code output stderr
+    if {$code != $expected} {
+        report $name 0 "exit $code, output '[string trim $output]'"
+    } elseif {[string trim $output] ne ""} {
+        report $name 0 "printed '[string trim $output]'"
+    } elseif {![string match "error: *" $stderr] || ![string match -nocase $pattern $stderr]} {
+        report $name 0 "stderr '[string trim $stderr]'"
+    } else {
+        report $name 1
+    }
+}

@@ -76,16 +76,7 @@ proc figures {name result expected} {
 }
 
 proc post_fails {name result pattern} {
-    lassign $result code output stderr
-    if {$code != 1} {
-        report $name 0 "exit $code, output '$output'"
-    } elseif {[string trim $output] ne ""} {
-        report $name 0 "printed '$output'"
-    } elseif {![string match "error: *" $stderr] || ![string match -nocase $pattern $stderr]} {
-        report $name 0 "stderr '$stderr'"
-    } else {
-        report $name 1
-    }
+    exits_with $name $result 1 $pattern
 }
 
 # KNOWN ANSWERS

@@ -93,16 +93,7 @@ proc check {name cells expected violations} {
 }
 
 proc run_fails {name result pattern} {
-    lassign $result code output stderr
-    if {$code != 2} {
-        report $name 0 "exit $code, output '[string trim $output]'"
-    } elseif {[string trim $output] ne ""} {
-        report $name 0 "printed '[string trim $output]'"
-    } elseif {![string match "error: *" $stderr] || ![string match -nocase $pattern $stderr]} {
-        report $name 0 "stderr '[string trim $stderr]'"
-    } else {
-        report $name 1
-    }
+    exits_with $name $result 2 $pattern
 }
 
 # SHAPES
