@@ -74,7 +74,7 @@ mismatch: netlists logic
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of crossings/fieref.toml, once before
 # the corners count as closed; not part of the test target. About 100 minutes with two
-# ngspice at once (CORES=2), about 20 with six.
+# ngspice at once (CORES=2), about 25 with six.
 CORES ?= 2
 crossings: netlists logic
 	tclsh scripts/crossings.tcl $(CORES)

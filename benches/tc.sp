@@ -25,7 +25,14 @@ foreach temperature -40 -25 -10 5 20 27 35 50 65 80 95 105
     if stop < 149.9u
       destroy all
       tran 0.2u 150u 0 0.05u uic
+      let stop = time[length(time) - 1]
     end
+  end
+  * a record that still stops short gives no figures, so the point fails in tc_bench.tcl
+  if stop < 149.9u
+    echo "point $temperature"
+    destroy all
+    continue
   end
   meas tran m_vbg avg v(vbg) from=120u to=150u
   meas tran m_vbe avg v(xdut.va) from=120u to=150u

@@ -46,3 +46,22 @@ proc exits_with {name result expected pattern} {
         report $name 1
     }
 }
+
+# runs a Tcl script in a child tclsh; returns its exit code, stdout and stderr
+proc run_script {path args} {
+    close [file tempfile outputs]
+    close [file tempfile errors]
+    set code 0
+    if {[catch {exec [info nameofexecutable] $path {*}$args > $outputs 2> $errors} message options]} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
+    }
+    set result [list $code]
+    foreach file [list $outputs $errors] {
+        set channel [open $file]
+        lappend result [read $channel]
+        close $channel
+        file delete $file
+    }
+    return $result
+}

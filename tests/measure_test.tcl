@@ -25,21 +25,7 @@ proc post_in {folder script args} {
     } else {
         set ::env(SIGNOFF_DIR) $folder
     }
-    close [file tempfile outputs]
-    close [file tempfile errors]
-    set code 0
-    if {[catch {exec [info nameofexecutable] [file join $::root scripts $script] {*}$args > $outputs 2> $errors} message options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    set result [list $code]
-    foreach file [list $outputs $errors] {
-        set channel [open $file]
-        lappend result [read $channel]
-        close $channel
-        file delete $file
-    }
-    return $result
+    run_script [file join $::root scripts $script] {*}$args
 }
 
 proc post {script args} {

@@ -10,22 +10,7 @@ source [file join $root tests harness.tcl]
 
 # runs rules.tcl; returns exit code, stdout and stderr
 proc rules_run {args} {
-    close [file tempfile outputs]
-    close [file tempfile errors]
-    set code 0
-    set command [list [info nameofexecutable] [file join $::root scripts rules.tcl] -out [file join $::folder out] {*}$args]
-    if {[catch {exec {*}$command > $outputs 2> $errors} message options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
-    set result [list $code]
-    foreach file [list $outputs $errors] {
-        set channel [open $file]
-        lappend result [read $channel]
-        close $channel
-        file delete $file
-    }
-    return $result
+    run_script [file join $::root scripts rules.tcl] -out [file join $::folder out] {*}$args
 }
 
 proc gds {name cells} {

@@ -8,8 +8,8 @@ corners count as closed, each block's shortest bench is run once at those crossi
 `make crossings` runs them outside CI; it is not part of `make test`. The configuration
 crossings/fieref.toml includes signoff/fieref.toml and adds only the crossing corners, so
 the benches, cells and limits are those of the CI rows, and CI's loop over signoff/*.toml
-does not see it. scripts/crossings.tcl calls `signoff sim` once for each crossing with two
-benches at a time, writes build/crossings/table.md from signoff's verdicts, and fails unless
+does not see it. scripts/crossings.tcl calls `signoff sim` once for each crossing with CORES
+benches at a time (two unless `make crossings CORES=N` says otherwise), writes build/crossings/table.md from signoff's verdicts, and fails unless
 every row is met at every crossing. A bench that does not run fails the target as well.
 
 ## Crossing corners
