@@ -45,8 +45,8 @@ crossing corners.
 
 ## Results
 
-CI (`.ci/run`, which calls `make test`) ran on a clean clone of commit e8a07af on
-2026-12-25 in 9.5 minutes of wall time on 8 cores, and exited 0 (only this README changed
+CI (`.ci/run`, which calls `make test`) ran on a clean clone of commit d89b7e8 on
+2026-12-25 in 9.8 minutes of wall time on 8 cores, and exited 0 (only this README changed
 after that commit). Its last lines were
 SIGNOFF PASS for bgr_core and SIGNOFF OPEN for fieref, with the planted faults caught
 3 of 3 (start-up, key check, layout). The first table is spec/table.md of signoff/fieref.toml
