@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bgr_core bgr_amp bgr_bias bgr_start ls_up tmux tbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic gds layout-plot top test rules unit signoff plots mismatch crossings clean
+.PHONY: all netlists logic gds layout-plot top test rules unit signoff plots mismatch crossings flow clean
 
 all: netlists logic top
 
@@ -53,6 +53,7 @@ unit:
 	tclsh tests/measure_test.tcl
 	tclsh tests/logic_test.tcl
 	tclsh tests/rules_test.tcl
+	tclsh tests/flow_test.tcl
 	tclsh scripts/logic_bench.tcl
 
 # LU.b and the wide-line spacing of the drawn core, besides the kit's DRC deck
@@ -93,3 +94,8 @@ logic: build/logic/fieref_test.vvp
 build/logic/fieref_test.vvp: rtl/fieref_test.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -s fieref_test -o $@ $<
+
+# Stock OpenROAD flow of the test logic, then its slack at the slow and fast corners.
+# Everything it writes stays in build/flow; about a minute.
+flow:
+	tclsh scripts/flow.tcl

@@ -200,3 +200,13 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
 - Fix: the grown ties are built directly as the ties, a disk on each vertex and a band along
   each edge, and the bisection starts from the farthest N+ vertex, whose distance is
   computed exactly. The same run took 23 s.
+
+## Router stuck on one spacing violation beside the power ring
+
+- Seen: the first run of the test logic through the stock flow, with the pins placed
+  freely, took 151 s in detailed routing. From the fourth iteration on, one Metal3 spacing
+  violation between the TCK pin and VDD stayed, and only the last iteration cleared it.
+- Cause: the pin placer put TCK on Metal3 at the east edge, beside the stacked vias that
+  join the Metal1 rails to the TopMetal1 ring, where its access route had little room.
+- Fix: flow/pins.tcl keeps every pin on the south and north edges (Metal2), away from
+  those via stacks. Detailed routing then ends clean after four iterations, in 9 s.
