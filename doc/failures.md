@@ -121,6 +121,19 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   bgr_core's schematic, and the extracted core is simulated in its own configuration,
   signoff/bgr_core.toml, where tc gives the schematic's figures to 0.1 ppm/C. The item
   stands in signoff/pending.
+- Cause of the lost operating point, found later by cutting the noise deck down to its
+  operating point at tt: the 52 dummy HBTs of the drawn ring, whose four terminals all sit
+  on VSSA. Node sets from a settled KLU transient of the extracted macro gave no Newton
+  solution, and gmin and source stepping failed, leaving ngspice's transient operating
+  point (2.5 min with the sparse solver and the extracted capacitors; the plain attempt
+  first had run 14 min without an end). The same extraction with only its shorted dummies
+  taken out converged from the same kind of node sets in 5 s. The schematic with 52 such
+  HBTs added to bgr_core failed the same way ("singular matrix" at a Q1 emitter), with the
+  dummies' self-heating off too, with a 1e-10 or 1e-15 S gmin, 1000 Newton iterations, a
+  pivot threshold of 1e-3, and without the shunt; KLU takes no node sets. With the dummies'
+  collectors on VBG instead of VSSA the operating point came by gmin stepping in 25 s.
+  Not mended: a dummy ring held at some bias needs a change of layout, schematic and LVS,
+  and leaving the ring out weakens the clusters' matching.
 
 ## Operating points lost with the resistor string in units
 
