@@ -130,10 +130,12 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   taken out converged from the same kind of node sets in 5 s. The schematic with 52 such
   HBTs added to bgr_core failed the same way ("singular matrix" at a Q1 emitter), with the
   dummies' self-heating off too, with a 1e-10 or 1e-15 S gmin, 1000 Newton iterations, a
-  pivot threshold of 1e-3, and without the shunt; KLU takes no node sets. With the dummies'
-  collectors on VBG instead of VSSA the operating point came by gmin stepping in 25 s.
-  Not mended: a dummy ring held at some bias needs a change of layout, schematic and LVS,
-  and leaving the ring out weakens the clusters' matching.
+  pivot threshold of 1e-3, and without the shunt; KLU takes no node sets. In the schematic,
+  dummies with their terminals on VBG (or their collectors alone on VBG) gave the
+  operating point by gmin stepping in 16 to 25 s; in the extraction, dummies moved to VBG
+  or to Q2's node still failed Newton and both steppings and reached only the transient
+  operating point (282 s) or nothing within 300 s. Not mended: a biased dummy ring helps
+  only the schematic, and leaving the ring out weakens the clusters' matching.
 
 ## Operating points lost with the resistor string in units
 
