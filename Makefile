@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bgr_core bgr_amp bgr_bias bgr_start ls_up tmux tbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic gds layout-plot top test rules unit signoff plots mismatch crossings clean
+.PHONY: all netlists logic gds layout-plot top model test rules unit signoff plots mismatch crossings clean
 
 all: netlists logic top
 
@@ -41,6 +41,10 @@ doc/plots/bgr_core_layout.png: build/gds/bgr_core.gds
 top: netlists logic gds
 	signoff sim signoff/fieref.toml top --corner tt --samples 0
 
+# REAL-NUMBER MODEL AGAINST THE TRANSISTORS AT TT
+model: netlists logic
+	signoff sim signoff/fieref.toml model --corner tt --out build/sim-model-tt
+
 # CHECKS
 # The measurement and logic tests first, then the own rule check of the drawn core, then
 # signoff whole on every configuration.
@@ -51,6 +55,7 @@ unit:
 	tclsh scripts/bgr_core_sch.tcl build/bgr_core.sch
 	@cmp -s build/bgr_core.sch cells/bgr_core.sch || { echo "cells/bgr_core.sch differs from what scripts/bgr_core_sch.tcl types out of cells/bgr_core.counts"; exit 1; }
 	tclsh tests/measure_test.tcl
+	tclsh tests/model_test.tcl
 	tclsh tests/logic_test.tcl
 	tclsh tests/rules_test.tcl
 	tclsh scripts/logic_bench.tcl

@@ -3,55 +3,16 @@
 source [file join [file dirname [info script]] session.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] counts.tcl]
+source [file join [file dirname [info script]] tc_points.tcl]
 
 set temperatures {-40 -25 -10 5 20 27 35 50 65 80 95 105}
 
 # R1/R3 as drawn, from the count list
 set r1_r3 [counts::r1_r3 [counts::read]]
 
-# largest error of a temperature read as value / value at 27 C x 300.15 K
-proc ptat_error {readings} {
-    set error 0.0
-    dict for {temperature value} $readings {
-        set estimate [expr {($value / [dict get $readings 27]) * (27 + 273.15) - 273.15}]
-        set error [expr {max($error, abs($estimate - $temperature))}]
-    }
-    return $error
-}
-
-# a line "point T" for each temperature of the grid, then its four figures
-proc points {log temperatures} {
-    set points [dict create]
-    set pattern {^point (\S+)\n}
-    foreach name {m_vbg m_vbe src_load i2_ua} {
-        append pattern "$name = (\\S+)\\n"
-    }
-    set found [regexp -all -inline -line -- $pattern $log]
-    foreach {line temperature vbg vbe ratio stage} $found {
-        if {[dict exists $points $temperature]} {
-            error "temperature $temperature reported twice"
-        }
-        dict set points $temperature [lmap value [list $vbg $vbe $ratio $stage] {
-            measure::number $value "point $temperature"
-        }]
-    }
-    if {[llength [regexp -all -inline -line {^point } $log]] != [dict size $points]} {
-        error "a point without its four figures"
-    }
-    foreach temperature $temperatures {
-        if {![dict exists $points $temperature]} {
-            error "no point at $temperature C"
-        }
-    }
-    if {[dict size $points] != [llength $temperatures]} {
-        error "points at [dict keys $points], expected $temperatures"
-    }
-    return $points
-}
-
 measure::post {
     set log [session::run [session::deck tc benches/tc.sp]]
-    set points [points $log $temperatures]
+    set points [tc::points $log $temperatures]
 
     set rows {}
     set figures [dict create]
@@ -86,8 +47,8 @@ measure::post {
 
     # The tester reads PTAT as VBG - (1 + R1/R3) Vbe1 and scales it from 27 C.
     dict set figures ptat_27_v [dict get $ptat 27]
-    dict set figures ptat_error_c [ptat_error $ptat]
+    dict set figures ptat_error_c [tc::ptat_error $ptat]
     # VBG - Vbe1 read the same way, for comparison
-    dict set figures ptat_plain_error_c [ptat_error $plain]
+    dict set figures ptat_plain_error_c [tc::ptat_error $plain]
     set figures
 }

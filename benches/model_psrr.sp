@@ -1,0 +1,32 @@
+* fieref model block: VDDA ripple to VBG through the bandgap blocks, test path off
+* node sets from the model at the corner's temperature
+.include model_psrr_points.inc
+
+* SUPPLIES AND CONTROLS, mission mode
+vdda vdda_s 0 dc {vdd} ac 1
+rdda vdda_s vdda 0.5
+vpdh pdh 0 0
+vpdl pdl 0 {vdd}
+vtenh tenh 0 0
+
+* THE BANDGAP BLOCKS
+xcore vbg va vb tail d1 d2 0 bgr_core
+xamp d1 d2 tail vbg pb pc nb pdh pdl vdda 0 bgr_amp
+xbias pb pc nb pbt kick tenh pdh pdl vdda 0 bgr_bias
+xstart vbg kick va pdl vdda 0 bgr_start
+cvbg vbg 0 2p
+
+* the sparse solver with the settings of the noise bench
+.option sparse pivrel=1e-5 rshunt=1e15
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+ac dec 10 10 100meg
+* operating point from the second stage, whose drain is VBG
+let vbg_op_v = @n.xamp.xmn6.nsg13_hv_nmos[vds]
+print vbg_op_v
+wrdata model_psrr.dat v(vbg)
+.endc
+.end

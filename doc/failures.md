@@ -200,3 +200,23 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
 - Fix: the grown ties are built directly as the ties, a disk on each vertex and a band along
   each edge, and the bisection starts from the farthest N+ vertex, whose distance is
   computed exactly. The same run took 23 s.
+
+## Supply path of the model fitted over the whole AC run
+
+- Seen: the first fit of the model's first-order supply path, over 10 Hz to 100 MHz of the
+  bandgap blocks' AC run, missed the blocks' transfer by up to 30 dB and gave 63.7 dB at
+  10 kHz against the blocks' 58.9 dB.
+- Cause: the transfer rises from -80 dB above its zero near 1 kHz, peaks near 300 kHz and
+  falls again past the loop's second pole. A zero and one pole cannot follow the fall.
+- Fix: the fit takes the points up to 1 MHz only. It then stays within 3.5 dB of the blocks
+  at every corner, near the peak, and within 0.2 dB at 10 kHz. Above 1 MHz the model
+  overstates the ripple at VBG.
+
+## Per-temperature records overwritten in the model's block decks
+
+- Seen: the block decks wrote one file named model_cluster_ for every temperature, and
+  ngspice reported "temperature.dat: no such variable" at each.
+- Cause: ngspice takes the longest name after $ as the variable, so $temperature.dat reads
+  as the variable temperature.dat.
+- Fix: the file names are written model_cluster_{$temperature}.dat, which ngspice expands
+  as intended.
