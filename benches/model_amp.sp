@@ -31,7 +31,7 @@ set wr_vecnames
 option numdgt=10
 foreach temperature -40 -25 -10 5 20 27 35 50 65 80 95 105
   option temp=$temperature
-  dc vid -5m 5m 2.5u
+  dc vid -2m 2m 2u
   wrdata model_amp_{$temperature}.dat v(vbg)
   destroy all
 end

@@ -65,6 +65,12 @@ proc core_blocks {temperatures currents ratio count} {
 # The parameters go to the sweep bench as an override list in the run folder.
 proc run_model {name parameters temperatures} {
     set dir [session::env_path SIGNOFF_DIR]
+    set declared [regexp -all -inline -line {^\s*parameter real (\w+) =} [session::slurp model/fieref_model.sv]]
+    set names [lsort [lmap {line parameter} $declared {set parameter}]]
+    set given [lsort [concat [dict keys $parameters] STEP_NS]]
+    if {$names ne $given} {
+        error "the model declares $names; the bench gives $given"
+    }
     set lines {}
     dict for {parameter value} $parameters {
         if {![string is double -strict $value] || $value != $value} {
@@ -90,35 +96,31 @@ proc run_model {name parameters temperatures} {
     modelfit::model_output [session::slurp $log] $temperatures
 }
 
-# the model's parameters from the fits; the offset and the supply and test paths once fitted
+# The model's parameters from the fits, every one given. Before the offset and the supply
+# and test paths are fitted, the first run takes them as none: no offset, no ripple, a
+# plain wire.
+set neutral [dict create vos0 0.0 vos1 0.0 vos2 0.0 a0 0.0 fz 1.0 fp 1.0 gain 1.0 offset 0.0]
+
 proc model_parameters {fits counts vdd {offset ""} {psrr ""} {test ""}} {
     set cluster [dict get $fits cluster]
     set pair [dict get $fits pair]
     set unit [dict get $fits unit]
     set size [dict get $counts cluster]
-    set parameters [dict create \
+    foreach name {offset psrr test} {
+        if {[set $name] eq ""} {
+            set $name $::neutral
+        }
+    }
+    dict create \
         IS0 [dict get $cluster is0] XTI [dict get $cluster xti] EG [dict get $cluster eg] \
         N0 [dict get $cluster n0] TN [dict get $cluster tn] \
         N1 [expr {$size * $size}] N2 [expr {$::pair_ratio * $size * $size}] \
         NF0 [dict get $pair nf0] TNF [dict get $pair tnf] \
         R_UNIT [dict get $unit r0] TC1 [dict get $unit tc1] TC2 [dict get $unit tc2] \
         R1_UNITS [dict get $counts r1b] R2_UNITS [dict get $counts r2] R3_UNITS [dict get $counts r3b] \
-        VDDA_NOM $vdd]
-    if {$offset ne ""} {
-        dict set parameters VOS0 [dict get $offset vos0]
-        dict set parameters VOS1 [dict get $offset vos1]
-        dict set parameters VOS2 [dict get $offset vos2]
-    }
-    if {$psrr ne ""} {
-        dict set parameters PSRR_A0 [dict get $psrr a0]
-        dict set parameters PSRR_FZ [dict get $psrr fz]
-        dict set parameters PSRR_FP [dict get $psrr fp]
-    }
-    if {$test ne ""} {
-        dict set parameters TEST_GAIN [dict get $test gain]
-        dict set parameters TEST_OFFSET [dict get $test offset]
-    }
-    return $parameters
+        VOS0 [dict get $offset vos0] VOS1 [dict get $offset vos1] VOS2 [dict get $offset vos2] \
+        VDDA_NOM $vdd PSRR_A0 [dict get $psrr a0] PSRR_FZ [dict get $psrr fz] PSRR_FP [dict get $psrr fp] \
+        TEST_GAIN [dict get $test gain] TEST_OFFSET [dict get $test offset]
 }
 
 # AMPLIFIER OFFSET
@@ -156,8 +158,8 @@ proc amp_offset {model fits counts temperatures} {
     foreach temperature $temperatures {
         set data [measure::read_data [measure::run_file model_amp_$temperature.dat]]
         set sweep [measure::scale $data v-sweep]
-        if {[llength $sweep] != 4001} {
-            error "model_amp_$temperature.dat: [llength $sweep] points, 4001 swept"
+        if {[llength $sweep] != 2001} {
+            error "model_amp_$temperature.dat: [llength $sweep] points, 2001 swept"
         }
         lappend offsets [modelfit::offset $sweep [measure::column $data v(vbg)] \
             [dict get $points $temperature vbg]]

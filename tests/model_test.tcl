@@ -203,5 +203,55 @@ section "records" {
     fails "model output: empty" {modelfit::model_output "" $grid} "*did not run to its end*"
 }
 
+# THE MODEL IN ICARUS, AT ITS DEFAULTS
+
+# the defaults of model/fieref_model.sv
+proc model_defaults {} {
+    set channel [open [file join $::root model fieref_model.sv] r]
+    set text [read $channel]
+    close $channel
+    set defaults [dict create]
+    foreach {line name value} [regexp -all -inline -line {^\s*parameter real (\w+) = ([-+0-9.eE]+)} $text] {
+        dict set defaults $name $value
+    }
+    return $defaults
+}
+
+section "model" {
+    set folder [file join $root build model_test]
+    file mkdir $folder
+    set channel [open [file join $folder fieref_model_fits.svh] w]
+    close $channel
+    exec iverilog -g2012 -Wall -I $folder -s fieref_model_sweep -o [file join $folder sweep.vvp] \
+        [file join $root model fieref_model.sv] [file join $root tb fieref_model_sweep.sv]
+    set output [modelfit::model_output [exec vvp -n [file join $folder sweep.vvp]] $temperatures]
+    set p [model_defaults]
+
+    # the equations by hand at 105 C, from the same defaults
+    set cluster [dict create n0 [dict get $p N0] tn [dict get $p TN] is0 [dict get $p IS0] \
+        xti [dict get $p XTI] eg [dict get $p EG]]
+    set dvbe [modelfit::pair_dvbe [dict create nf0 [dict get $p NF0] tnf [dict get $p TNF] \
+        ratio [expr {[dict get $p N2] / [dict get $p N1]}]] 105]
+    set unit [modelfit::unit_resistance [dict create r0 [dict get $p R_UNIT] tc1 [dict get $p TC1] \
+        tc2 [dict get $p TC2]] 105]
+    set current [expr {$dvbe / ([dict get $p R2_UNITS] * $unit)}]
+    set vbe [modelfit::gummel_vbe $cluster $current 105 [dict get $p N1]]
+    set point [dict get $output points 105]
+    near "model: dVbe at 105 C" {dict get $point dvbe} $dvbe 1e-9
+    near "model: branch current at 105 C" {dict get $point i_branch} $current 1e-13
+    near "model: Vbe1 at 105 C" {dict get $point vbe1} $vbe 1e-8
+    set vos [expr {[dict get $p VOS0] + [dict get $p VOS1] * 78 + [dict get $p VOS2] * 78 * 78}]
+    near "model: VBG at 105 C" {dict get $point vbg} [expr {(1 + [dict get $p R1_UNITS] / [dict get $p R3_UNITS]) * $vbe
+        + [dict get $p R1_UNITS] / [dict get $p R2_UNITS] * $dvbe + [dict get $point gain] * $vos}] 1e-8
+    near "model: offset gain near 10.7" {dict get $point gain} 10.7 0.6
+    near "model: VBG under power-down" {lindex [dict get $output pd] 0} 0 0
+    near "model: test path off" {lindex [dict get $output test_off] 0} 0 0
+    near "model: VBG at the pad" {lindex [dict get $output test_vbg] 0} \
+        [expr {[dict get $p TEST_GAIN] * [lindex [dict get $output test_vbg] 1] + [dict get $p TEST_OFFSET]}] 1e-8
+    set expected [modelfit::psrr_magnitude [dict create a0 [dict get $p PSRR_A0] fz [dict get $p PSRR_FZ] \
+        fp [dict get $p PSRR_FP]] 1e4]
+    near "model: 10 kHz ripple in time against the fit" {lindex [dict get $output ripple] 1} $expected [expr {0.03 * $expected}]
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
