@@ -326,9 +326,10 @@ measure::post {
     }]]}]
 
     # THE MODEL'S OWN FIGURES
-    set text "temp vbg\n"
+    set text "temp vbg vbg_transistors vbe1 vbe1_transistors\n"
     foreach temperature $temperatures {
-        append text [format "%g %.9e\n" $temperature [dict get $model_vbgs $temperature]]
+        append text [format "%g %.9e %.9e %.9e %.9e\n" $temperature [dict get $model_vbgs $temperature] \
+            [dict get $macro_vbgs $temperature] [dict get $model_vbes $temperature] [dict get $macro_vbes $temperature]]
     }
     session::spit [measure::run_file model_vbg.dat] $text
     set data [measure::read_data [measure::run_file model_vbg.dat]]
