@@ -63,7 +63,8 @@ proc main {out_dir} {
             fail "$tool not found"
         }
     }
-    foreach source {rtl/fieref_test.sv tb/fieref_test_tb.sv tb/fieref_test_reset_tb.sv} {
+    set design {rtl/fieref_test.sv model/fieref_model.sv}
+    foreach source [concat $design tb/fieref_test_tb.sv tb/fieref_test_reset_tb.sv] {
         if {![file readable $source]} {
             fail "$source missing"
         }
@@ -74,7 +75,7 @@ proc main {out_dir} {
         set vvp_file $out_dir/$bench.vvp
         file delete -force $vvp_file $out_dir/$bench.log
         run_step "compile of $bench" $out_dir/$bench.compile.log \
-            iverilog -g2012 -Wall -s $bench -o $vvp_file rtl/fieref_test.sv tb/$bench.sv
+            iverilog -g2012 -Wall -s $bench -o $vvp_file {*}$design tb/$bench.sv
         run_step "run of $bench" $out_dir/$bench.log vvp -n $vvp_file
     }
 

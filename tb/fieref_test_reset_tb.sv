@@ -1,4 +1,5 @@
-// Reset test of fieref_test: every output bit must be a known 0 under and after reset.
+// Reset test of fieref_test with the macro's model on its outputs: every output bit, the
+// pad path's too, must be a known 0 under and after reset.
 `timescale 1ns / 1ps
 
 module fieref_test_reset_tb;
@@ -17,23 +18,38 @@ module fieref_test_reset_tb;
   int one_bits = 0;
   int samples = 0;
 
+  real  vbg;
+  real  vbe1;
+  real  test_out;
+  logic test_on;
+
   fieref_test dut (.*);
+
+  fieref_model macro (
+    .temp_c(27.0), .vdda(3.3), .pd(pd), .test_en(test_en), .sel_vbg(sel_vbg),
+    .sel_vbe(sel_vbe), .vbg(vbg), .vbe1(vbe1), .test_out(test_out), .test_on(test_on)
+  );
 
   // Bit by bit: Icarus 13 reads $isunknown of a concatenation as true
   task automatic sample(input string what);
-    logic [2:0] outputs;
-    outputs = {test_en, sel_vbg, sel_vbe};
+    logic [3:0] outputs;
+    outputs = {test_on, test_en, sel_vbg, sel_vbe};
     samples++;
-    for (int i = 0; i < 3; i++) begin
+    for (int i = 0; i < 4; i++) begin
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown_bits++;
-        $display("UNKNOWN at %0.1f ns: %s (test_en %b sel_vbg %b sel_vbe %b)",
-                 $realtime, what, test_en, sel_vbg, sel_vbe);
+        $display("UNKNOWN at %0.1f ns: %s (test_on %b test_en %b sel_vbg %b sel_vbe %b)",
+                 $realtime, what, test_on, test_en, sel_vbg, sel_vbe);
       end else if (outputs[i] === 1'b1) begin
         one_bits++;
-        $display("ONE at %0.1f ns: %s (test_en %b sel_vbg %b sel_vbe %b)",
-                 $realtime, what, test_en, sel_vbg, sel_vbe);
+        $display("ONE at %0.1f ns: %s (test_on %b test_en %b sel_vbg %b sel_vbe %b)",
+                 $realtime, what, test_on, test_en, sel_vbg, sel_vbe);
       end
+    end
+    // an undriven pad reads 0.0 in the model; anything else is a pad path left on
+    if (test_out != 0.0) begin
+      one_bits++;
+      $display("DRIVEN at %0.1f ns: %s (TEST_OUT %0.4f V)", $realtime, what, test_out);
     end
   endtask
 

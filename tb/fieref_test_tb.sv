@@ -1,4 +1,5 @@
-// Self-checking bench of fieref_test against a reference model of the frame protocol.
+// Self-checking bench of fieref_test against a reference model of the frame protocol, with
+// the real-number model of the macro on its outputs: the pad path follows the selects.
 `timescale 1ns / 1ps
 
 module fieref_test_tb;
@@ -10,6 +11,17 @@ module fieref_test_tb;
   localparam logic [1:0] BOTH = 2'b11;
   localparam real HALF_NS = 50.0;  // 10 MHz TCK
   localparam int RANDOM_STEPS = 3000;
+
+  // PAD PATH
+  // The tester's waits after a select and its pass windows at 27 C, as the datasheet's
+  // tester procedure gives them. TEST_ERR is the specification's limit on |TEST_OUT - node|.
+  localparam real WAIT_VBG_NS = 9000.0;
+  localparam real WAIT_VBE_NS = 6000.0;
+  localparam real VBG_MIN  = 1.1764;
+  localparam real VBG_MAX  = 1.2460;
+  localparam real VBE_MIN  = 0.6232;
+  localparam real VBE_MAX  = 0.6482;
+  localparam real TEST_ERR = 4e-3;
 
   logic tck;
   logic tdi;
@@ -25,7 +37,17 @@ module fieref_test_tb;
   int vbg_seen = 0;
   int vbe_seen = 0;
 
+  real  vbg;
+  real  vbe1;
+  real  test_out;
+  logic test_on;
+
   fieref_test dut (.*);
+
+  fieref_model macro (
+    .temp_c(27.0), .vdda(3.3), .pd(pd), .test_en(test_en), .sel_vbg(sel_vbg),
+    .sel_vbe(sel_vbe), .vbg(vbg), .vbe1(vbe1), .test_out(test_out), .test_on(test_on)
+  );
 
   // REFERENCE MODEL
   int         model_bits;
@@ -79,10 +101,33 @@ module fieref_test_tb;
              $realtime, what, test_en, sel_vbg, sel_vbe);
   endtask
 
-  task automatic expect_outputs(input bit vbg, input bit vbe, input string what);
+  // The pad path is on exactly when a select is, and off at once otherwise
+  task automatic expect_outputs(input bit on_vbg, input bit on_vbe, input string what);
     checks++;
-    if (sel_vbg !== vbg || sel_vbe !== vbe || test_en !== (vbg | vbe))
-      fail($sformatf("%s: expected sel_vbg %b sel_vbe %b", what, vbg, vbe));
+    if (sel_vbg !== on_vbg || sel_vbe !== on_vbe || test_en !== (on_vbg | on_vbe))
+      fail($sformatf("%s: expected sel_vbg %b sel_vbe %b", what, on_vbg, on_vbe));
+    checks++;
+    if (test_on !== (on_vbg | on_vbe))
+      fail($sformatf("%s: pad path %s", what, (on_vbg | on_vbe) ? "not on" : "not off"));
+  endtask
+
+  // After the tester's wait, TEST_OUT reads the selected node within its window
+  task automatic expect_reading(input bit on_vbg, input string what);
+    real node;
+    real low;
+    real high;
+    #(on_vbg ? WAIT_VBG_NS : WAIT_VBE_NS);
+    node = on_vbg ? vbg : vbe1;
+    low  = on_vbg ? VBG_MIN : VBE_MIN;
+    high = on_vbg ? VBG_MAX : VBE_MAX;
+    checks++;
+    if (test_on !== 1'b1 || test_out < node - TEST_ERR || test_out > node + TEST_ERR)
+      fail($sformatf("%s: TEST_OUT %0.4f V against %s %0.4f V", what, test_out,
+                     on_vbg ? "VBG" : "Vbe1", node));
+    checks++;
+    if (test_out < low || test_out > high)
+      fail($sformatf("%s: TEST_OUT %0.4f V outside its window %0.3f to %0.3f V", what,
+                     test_out, low, high));
   endtask
 
   task automatic compare_model(input string what);
@@ -157,6 +202,8 @@ module fieref_test_tb;
   task automatic select(input logic [1:0] target, input string what);
     send_frame(KEY, target);
     expect_outputs(target == VBG, target == VBE, what);
+    if (target == VBG || target == VBE)
+      expect_reading(target == VBG, what);
   endtask
 
   // RANDOM SEQUENCES
