@@ -28,6 +28,7 @@ if vbg_op_v > 1.0 & abs(f_10k/10k - 1) < 1e-6 & abs(f_1k/1k - 1) < 1e-6
   let vn_10k_nv = 1e9*m_10k
   let vn_1k_nv = 1e9*m_1k
   print vn_10k_nv vn_1k_nv
+  wrdata noise.dat onoise_spectrum
 end
 .endc
 .end

@@ -18,6 +18,10 @@ if vbg_op_v > 1.0
   let psrr_10k_db = -m_10k
   let psrr_1m_db = -m_1m
   print psrr_10k_db psrr_1m_db
+  set wr_singlescale
+  set wr_vecnames
+  let psrr_db = -vdb(vbg)
+  wrdata psrr.dat psrr_db
 end
 .endc
 .end

@@ -47,7 +47,7 @@ cvbg vbg 0 2p
 cpad test_out 0 30p
 rpad test_out 0 100k
 
-.save v(vbg) v(test_out) v(xdut.va) v(xdut.tenh) v(xdut.sela) v(xdut.selb)
+.save v(vbg) v(test_out) v(xdut.va) v(xdut.tenh) v(xdut.sela) v(xdut.selb) v(tck)
 .control
 tran 10n 190u
 let tdiff = v(test_out) - v(vbg)
@@ -74,6 +74,8 @@ print err_vbg_mv err_vbe_mv vbg_shift_mv ten_on_v sela_on_v selb_on_v ten_exit_v
 set wr_singlescale
 set wr_vecnames
 let vbg = v(vbg)
-wrdata glitch.dat vbg
+let test_out = v(test_out)
+let tck = v(tck)
+wrdata glitch.dat vbg test_out tck
 .endc
 .end

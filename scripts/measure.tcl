@@ -464,6 +464,86 @@ proc measure::settle_time {times signal event edge level} {
     return [expr {max(0.0, $exit - $t0)}]
 }
 
+# SETTLING INTO A BAND
+
+# last crossing of a level within [from, to]
+proc measure::last_crossing {times values edge level from to} {
+    same_length $times $values
+    if {$edge ni {rise fall}} {
+        error "edge is $edge, not rise or fall"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {($edge eq "rise" && $previous < $level && $value >= $level)
+                || ($edge eq "fall" && $previous > $level && $value <= $level)} {
+            set at [expr {$previous_time
+                + ($time - $previous_time) * ($level - $previous) / ($value - $previous)}]
+            if {$at >= $from && $at <= $to} {
+                set found $at
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    if {$found eq ""} {
+        error "no $edge crossing of $level between $from and $to"
+    }
+    return $found
+}
+
+# Time from start after which the signal stays within band of its settled value, the mean
+# over the last hold of [start, end]. A signal that leaves the band inside that hold has
+# not settled, and fails.
+proc measure::band_settle {times signal start end band hold} {
+    same_length $times $signal
+    rising $times "time" 0
+    if {!($band > 0 && $hold > 0 && $start < $end - $hold)} {
+        error "band $band, hold $hold and window $start to $end do not fit"
+    }
+    if {$start < [lindex $times 0] || $end > [lindex $times end]} {
+        error "window $start to $end reaches outside the record [lindex $times 0] to [lindex $times end]"
+    }
+    set from [expr {$end - $hold}]
+    set held 0
+    foreach time $times {
+        if {$time >= $from && $time <= $end} {
+            incr held
+        }
+    }
+    if {$held < 3} {
+        error "the hold $from to $end holds $held points, fewer than 3"
+    }
+    set settled [window_mean $times $signal $from $end]
+
+    # last excursion inside the window
+    set last -1
+    set index 0
+    foreach time $times value $signal {
+        if {$time >= $start && $time <= $end && abs($value - $settled) > $band} {
+            set last $index
+        }
+        incr index
+    }
+    if {$last < 0} {
+        return 0.0
+    }
+    set time0 [lindex $times $last]
+    if {$time0 >= $from} {
+        error "not settled: outside the band at [format %.4g $time0] s, inside the last [format %.3g $hold] s before [format %.4g $end] s"
+    }
+    set v0 [lindex $signal $last]
+    set time1 [lindex $times $last+1]
+    set v1 [lindex $signal $last+1]
+    set edge_value [expr {$v0 > $settled ? $settled + $band : $settled - $band}]
+    set exit [expr {$time0 + ($time1 - $time0) * ($edge_value - $v0) / ($v1 - $v0)}]
+    if {$exit > $from} {
+        error "not settled: outside the band until [format %.4g $exit] s, inside the last [format %.3g $hold] s before [format %.4g $end] s"
+    }
+    return [expr {$exit - $start}]
+}
+
 # PEAK
 
 # highest sample of a record

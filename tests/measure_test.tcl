@@ -99,6 +99,16 @@ set tc_cup [box [expr {1.19 + 1.5e-6 * 95 ** 2}] 1.19 [expr {1.19 + 1.5e-6 * 15 
 set settle_ramp [expr {(5e-6 + 4e-6 * log(100) - 3.0 / 3.3 * 10e-6) * 1e6}]
 set settle_pd [expr {60.5 - 2.1}]
 
+# test path: first order from 20 us (tau 2 us) after the edge at 19.55 us, its settled
+# value the mean over 40 to 50 us, which lies 1.2 x 2/10 (e^-10 - e^-15) below 1.2 V; a
+# 1 mV bump at 80 us that leaves the 0.5 mV band at 80.25 us after the edge at 69.55 us
+proc first_order_settle {band} {
+    set tail [expr {1.2 * 0.2 * (exp(-10) - exp(-15))}]
+    expr {20 + 2 * log(1.2 / ($band + $tail)) - 19.55}
+}
+set settle_select_vbg [first_order_settle 0.5e-3]
+set settle_select_vbe [expr {80.25 - 69.55}]
+
 # peaks: the ramp case is highest at its last point, the PD case at the top of its bump
 set peak_ramp [expr {1.2 * (1 - exp(-195.0 / 4))}]
 set peak_pd [expr {1.2 * (1 - exp(-57.0 / 2)) + 0.024}]
@@ -154,6 +164,27 @@ section "settle_time" {
     near "settle_time: settled before the event" {measure::settle_time [measure::scale $data time] [measure::column $data vbg] [measure::column $data vdda] rise 3.0} 0 0
     set data [load startup_slow.dat]
     fails "settle_time: still moving at the end" {measure::settle_time [measure::scale $data time] [measure::column $data vbg] [measure::column $data vdda] rise 3.0} "not settled*"
+}
+
+# TEST-PATH SETTLING
+
+section "band_settle" {
+    set data [load testmode_select.dat]
+    set times [measure::scale $data time]
+    set output [measure::column $data test_out]
+    set clock [measure::column $data tck]
+    near "last_crossing: last rising TCK of the VBG frame (us)" {expr {1e6 * [measure::last_crossing $times $clock rise 0.6 10e-6 50e-6]}} 19.55 1e-6
+    near "last_crossing: falling edge instead (us)" {expr {1e6 * [measure::last_crossing $times $clock fall 0.6 10e-6 50e-6]}} 20.05 1e-6
+    fails "last_crossing: no edge in the window" {measure::last_crossing $times $clock rise 0.6 21e-6 50e-6} "*no rise crossing*"
+    near "band_settle: first order, tau 2 us (us)" {expr {1e6 * [measure::band_settle $times $output 19.55e-6 50e-6 0.5e-3 10e-6]}} $settle_select_vbg 0.02
+    near "band_settle: late bump after a first order (us)" {expr {1e6 * [measure::band_settle $times $output 69.55e-6 100e-6 0.5e-3 10e-6]}} $settle_select_vbe 0.02
+    near "band_settle: band twice as wide (us)" {expr {1e6 * [measure::band_settle $times $output 19.55e-6 50e-6 1e-3 10e-6]}} [first_order_settle 1e-3] 0.02
+    near "band_settle: inside the band from the start" {measure::band_settle $times $output 40e-6 50e-6 0.5e-3 5e-6} 0 0
+    set data [load testmode_slow.dat]
+    fails "band_settle: still moving at the end" {measure::band_settle [measure::scale $data time] [measure::column $data test_out] 69.55e-6 100e-6 0.5e-3 10e-6} "not settled*"
+    fails "band_settle: hold longer than the window" {measure::band_settle $times $output 19.55e-6 25e-6 0.5e-3 10e-6} "*do not fit*"
+    fails "band_settle: window past the record" {measure::band_settle $times $output 19.55e-6 120e-6 0.5e-3 10e-6} "*outside the record*"
+    fails "band_settle: zero band" {measure::band_settle $times $output 19.55e-6 50e-6 0 10e-6} "*do not fit*"
 }
 
 # PEAK
@@ -260,10 +291,21 @@ section "post scripts" {
     post_fails "post_settle: swapped edge" [post post_settle.tcl -min_final 1.0 startup_ramp.dat vbg vdda fall 3.0] "*never crosses*"
     post_fails "post_settle: bad level" [post post_settle.tcl -min_final 1.0 startup_ramp.dat vbg vdda rise 3V] "*not a number*"
 
-    figures "post_glitch: dip" [post post_glitch.tcl glitch_dip.dat vbg 20e-6 40e-6 100e-6] [dict create vbg_glitch_pct {0.5 0.002}]
-    figures "post_glitch: bump" [post post_glitch.tcl glitch_bump.dat vbg 20e-6 40e-6 100e-6] [dict create vbg_glitch_pct {0.5 0.002}]
-    post_fails "post_glitch: short window" [post post_glitch.tcl glitch_dip.dat vbg 20e-6 20.6e-6 100e-6] "*fewer than 3*"
-    post_fails "post_glitch: wrong signal" [post post_glitch.tcl glitch_dip.dat vout 20e-6 40e-6 100e-6] "*no column vout*"
+    figures "post_testmode: dip" [post post_testmode.tcl glitch_dip.dat vbg 20e-6 40e-6 100e-6] [dict create vbg_glitch_pct {0.5 0.002}]
+    figures "post_testmode: bump" [post post_testmode.tcl glitch_bump.dat vbg 20e-6 40e-6 100e-6] [dict create vbg_glitch_pct {0.5 0.002}]
+    post_fails "post_testmode: short window" [post post_testmode.tcl glitch_dip.dat vbg 20e-6 20.6e-6 100e-6] "*fewer than 3*"
+    post_fails "post_testmode: wrong signal" [post post_testmode.tcl glitch_dip.dat vout 20e-6 40e-6 100e-6] "*no column vout*"
+    set selections {vbg 10e-6 50e-6 vbe 60e-6 100e-6}
+    figures "post_testmode: glitch and both selections" [post post_testmode.tcl testmode_select.dat vbg 2e-6 8e-6 100e-6 {*}$selections] \
+        [dict create vbg_glitch_pct {0.1 0.001} settle_vbg_us [list $settle_select_vbg 0.02] settle_vbe_us [list $settle_select_vbe 0.02]]
+    figures "post_testmode: selections in the other order" [post post_testmode.tcl testmode_select.dat vbg 2e-6 8e-6 100e-6 {*}[lrange $selections 3 5] {*}[lrange $selections 0 2]] \
+        [dict create vbg_glitch_pct {0.1 0.001} settle_vbg_us [list $settle_select_vbg 0.02] settle_vbe_us [list $settle_select_vbe 0.02]]
+    post_fails "post_testmode: Vbe1 never settles" [post post_testmode.tcl testmode_slow.dat vbg 2e-6 8e-6 100e-6 {*}$selections] "*not settled*"
+    post_fails "post_testmode: frame without TCK" [post post_testmode.tcl testmode_select.dat vbg 2e-6 8e-6 100e-6 vbg 25e-6 50e-6] "*no rise crossing*"
+    post_fails "post_testmode: frame window reversed" [post post_testmode.tcl testmode_select.dat vbg 2e-6 8e-6 100e-6 vbg 50e-6 10e-6] "*no rise crossing*"
+    post_fails "post_testmode: no TEST_OUT column" [post post_testmode.tcl glitch_dip.dat vbg 20e-6 40e-6 100e-6 vbg 10e-6 50e-6] "*no column test_out*"
+    post_fails "post_testmode: selection given twice" [post post_testmode.tcl testmode_select.dat vbg 2e-6 8e-6 100e-6 vbg 10e-6 50e-6 vbg 60e-6 100e-6] "*twice*"
+    post_fails "post_testmode: selection without its window" [post post_testmode.tcl testmode_select.dat vbg 2e-6 8e-6 100e-6 vbg 10e-6] "*usage*"
 
     set two_pole_figures [dict create pm_deg [list $pm_2pole 0.2] ugf_hz [list $ugf_2pole [expr {0.005 * $ugf_2pole}]]]
     figures "post_pm: loop, complex T" [post post_pm.tcl loop loop_2pole.dat t] $two_pole_figures

@@ -112,6 +112,55 @@ proc glitch_case {name dip bump} {
 glitch_case glitch_dip.dat 0.006 0.003
 glitch_case glitch_bump.dat 0.003 0.006
 
+# TEST-PATH SETTLING
+# A 1 us TCK (1.2 V, 0.1 us edges), ten pulses a frame: the last rising edge of a frame
+# at F crosses 0.6 V at F + 9.55 us. VBG frame at 10 us, off frame at 50 us, Vbe1 frame at
+# 60 us. TEST_OUT rises from 20 us as 1.2 (1 - exp(-t/2 us)), inside 0.5 mV from
+# 20 + 2 ln 2400 = 35.566 us: 16.016 us. After the off frame it decays (tau 3 us); from
+# 70 us it goes to 0.6 V (tau 1 us, or 8 us in testmode_slow, still moving at the end),
+# with a 1 mV bump at 80 us that leaves the band until 80.25 us: 10.70 us. VBG dips by
+# 1.2 mV at 30 us: 0.1 %.
+proc tck_wave {time frames} {
+    set value 0.0
+    foreach frame $frames {
+        for {set pulse 0} {$pulse < 10} {incr pulse} {
+            set rise [expr {$frame + (0.5 + $pulse) * 1e-6}]
+            set value [expr {$value + [ramp $time $rise [expr {$rise + 0.1e-6}] 0 1.2]
+                - [ramp $time [expr {$rise + 0.5e-6}] [expr {$rise + 0.6e-6}] 0 1.2]}]
+        }
+    }
+    return $value
+}
+
+proc test_out {time tau} {
+    if {$time < 20e-6} {
+        return 0.0
+    }
+    set high [expr {1.2 * (1 - exp(-($time - 20e-6) / 2e-6))}]
+    if {$time < 50.5e-6} {
+        return $high
+    }
+    set start [expr {1.2 * (1 - exp(-30.5 / 2.0))}]
+    set low [expr {$start * exp(-($time - 50.5e-6) / 3e-6)}]
+    if {$time < 70e-6} {
+        return $low
+    }
+    set start [expr {$start * exp(-19.5 / 3.0)}]
+    expr {0.6 + ($start - 0.6) * exp(-($time - 70e-6) / $tau) + [triangle $time 80e-6 0.5e-6 1e-3]}
+}
+
+proc testmode_case {name tau} {
+    set rows {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        set time [expr {$index * 0.1e-6}]
+        set vbg [expr {1.2 - [triangle $time 30e-6 0.5e-6 1.2e-3]}]
+        lappend rows [list $time $vbg [test_out $time $tau] [tck_wave $time {10e-6 50e-6 60e-6}]]
+    }
+    write_case $name {time vbg test_out tck} $rows
+}
+testmode_case testmode_select.dat 1e-6
+testmode_case testmode_slow.dat 8e-6
+
 # BOX TC
 # tc_cap: 1.2 - 2e-6 (T - 40)^2, lowest at -40 C. tc_cup: 1.19 + 1.5e-6 (T - 10)^2,
 # highest at 105 C. tc_short stops at 100 C.
