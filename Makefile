@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bgr_core bgr_amp bgr_bias bgr_start ls_up tmux tbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic gds layout-plot top test rules unit signoff plots mismatch crossings clean
+.PHONY: all netlists logic gds layout-plot top test rules unit signoff plots datasheet mismatch crossings clean
 
 all: netlists logic top
 
@@ -51,6 +51,7 @@ unit:
 	tclsh scripts/bgr_core_sch.tcl build/bgr_core.sch
 	@cmp -s build/bgr_core.sch cells/bgr_core.sch || { echo "cells/bgr_core.sch differs from what scripts/bgr_core_sch.tcl types out of cells/bgr_core.counts"; exit 1; }
 	tclsh tests/measure_test.tcl
+	tclsh tests/datasheet_test.tcl
 	tclsh tests/logic_test.tcl
 	tclsh tests/rules_test.tcl
 	tclsh scripts/logic_bench.tcl
@@ -79,10 +80,14 @@ CORES ?= 2
 crossings: netlists logic
 	tclsh scripts/crossings.tcl $(CORES)
 
-# DATASHEET PLOTS
-# From the records of the last whole signoff run; gnuplot comes from Debian (gnuplot-nox).
+# DATASHEET
+# From the run folders of the last whole signoff run of both configurations; gnuplot comes
+# from Debian (gnuplot-nox), the JSON reader from tcllib.
 plots:
-	tclsh scripts/plots.tcl build/signoff/fieref doc/plots
+	tclsh scripts/plots.tcl build/signoff/fieref build/signoff/bgr_core doc/plots
+
+datasheet:
+	tclsh scripts/datasheet.tcl build/signoff/fieref build/signoff/bgr_core doc/datasheet.md.in doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -178,6 +178,18 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   through the start-up (a clamp on D1) or the output source limited until the loop
   regulates, and a new round of the start-up benches.
 
+## TEST_OUT overshoots the pad range on a select
+
+- Seen: in the testmode records of the sign-off run (schematic), TEST_OUT rises to 1.44 V
+  at tt, 1.43 V at ss_cold and 1.39 V at ff_hot for about 2 us after the VBG select, above
+  the 0 to 1.3 V of the pad, and overshoots its settled value by about 0.26 V after the
+  Vbe1 select (plot of the datasheet's curves). Both settle within 0.5 mV in 8.4 us at worst.
+- Cause: not isolated yet. The buffer is powered and its gate closed from an unbiased state
+  at every entry, and the overshoot looks like the same slewing of a two-stage amplifier
+  from a low second-stage gate that VBG shows at start-up.
+- Open: no row bounds it. The datasheet states the peak, printed from the record, so that
+  a tester input can be chosen for it.
+
 ## Space between two wide lines not measured
 
 - Seen: the first cut of the own rule deck (rules/bgr_core_rules.drc) found the space beside
