@@ -343,12 +343,12 @@ tester input on TEST_OUT must tolerate that peak."
 
 # PASS WINDOWS
 
-# slope of VBG at 27 C, by least squares over the sweep points from 20 to 35 C
-proc sheet::slope_27 {path} {
+# slope of a column at 27 C, by least squares over the sweep points from 20 to 35 C
+proc sheet::slope_27 {path column} {
     set data [measure::read_data $path]
     set temperatures {}
     set values {}
-    foreach temperature [measure::column $data temp] value [measure::column $data vbg] {
+    foreach temperature [measure::column $data temp] value [measure::column $data $column] {
         if {$temperature >= 20 && $temperature <= 35} {
             lappend temperatures $temperature
             lappend values $value
@@ -383,16 +383,18 @@ proc sheet::windows {report} {
         set ptat [complete [at_corners $report tc.ptat_27_v $variant] tc.ptat_27_v]
         foreach corner $corners {
             set folder [file join [dict get $report run] spec tc ${corner}_[string map {= _} $variant]]
+            set record [file join $folder tc.dat]
             lappend points [list $corner $variant [dict get $vbg $corner] [dict get $ptat $corner] \
-                [slope_27 [file join $folder tc.dat]]]
+                [slope_27 $record vbg] [slope_27 $record vbe1]]
         }
     }
     set vbgs [lmap point $points {lindex $point 2}]
     set ptats [lmap point $points {lindex $point 3}]
     set vbes [lmap point $points {expr {([lindex $point 2] - [lindex $point 3]) / (1 + $r)}}]
     set slopes_vbg [lmap point $points {lindex $point 4}]
-    set slopes_ptat [lmap point $points {expr {[lindex $point 3] / 300.15}}]
-    set slopes_vbe [lmap a $slopes_vbg b $slopes_ptat {expr {($a - $b) / (1 + $r)}}]
+    set slopes_vbe [lmap point $points {lindex $point 5}]
+    set slopes_ptat [lmap a $slopes_vbg b $slopes_vbe {expr {$a - (1 + $r) * $b}}]
+    set ideal_ptat [lmap point $points {expr {[lindex $point 3] / 300.15}}]
 
     # mismatch
     set sigma_30 [row_figure $report vbg_sigma]
@@ -461,11 +463,11 @@ there are those whose VBG may lie outside 1.15 to 1.25 V."
     append text "
 
 A tester at another temperature T moves each window by s (T - 27 C), the lower bound by
-the smaller and the upper bound by the larger of the slopes s over the corners. VBG's slope
-is fitted over the sweep points from 20 to 35 C (tc bench, tc.dat): s = [format %.1f [expr {1e6 * $sv_low}]] to
-[format %.1f [expr {1e6 * $sv_high}]] uV/C. PTAT is read as proportional to absolute temperature, so s = PTAT_27 / 300.15 K =
-[format %.3f [expr {1e3 * $sp_low}]] to [format %.3f [expr {1e3 * $sp_high}]] mV/C, and Vbe1 follows from VBG = (1 + R1/R3) Vbe1 + PTAT:
-s = (s_VBG - s_PTAT) / [format %.4f [expr {1 + $r}]] = [format %.3f [expr {1e3 * $se_low}]] to [format %.3f [expr {1e3 * $se_high}]] mV/C. The specification's bounds on VBG do not
+the smaller and the upper bound by the larger of the slopes s over the corners and both
+supplies. The slopes of VBG and Vbe1 are fitted over the sweep points from 20 to 35 C (tc
+bench, tc.dat): s = [format %.1f [expr {1e6 * $sv_low}]] to [format %.1f [expr {1e6 * $sv_high}]] uV/C for VBG and [format %.3f [expr {1e3 * $se_low}]] to [format %.3f [expr {1e3 * $se_high}]] mV/C for Vbe1.
+PTAT's follows as s_VBG - [format %.4f [expr {1 + $r}]] s_Vbe1 = [format %.3f [expr {1e3 * $sp_low}]] to [format %.3f [expr {1e3 * $sp_high}]] mV/C (an ideal PTAT would give
+PTAT_27 / 300.15 K = [format %.3f [expr {1e3 * [tcl::mathfunc::min {*}$ideal_ptat]}]] to [format %.3f [expr {1e3 * [tcl::mathfunc::max {*}$ideal_ptat]}]] mV/C). The specification's bounds on VBG do not
 move. For example:
 
 | tester at | VBG | Vbe1 | PTAT |

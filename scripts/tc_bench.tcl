@@ -61,7 +61,7 @@ measure::post {
     foreach temperature $temperatures {
         lassign [dict get $points $temperature] vbg vbe ratio stage
         set tag [string map {- m} $temperature]
-        lappend rows [list $temperature $vbg]
+        lappend rows [list $temperature $vbg $vbe]
         dict set ptat $temperature [expr {$vbg - (1 + $r1_r3) * $vbe}]
         dict set plain $temperature [expr {$vbg - $vbe}]
         lappend ratios $ratio
@@ -70,9 +70,9 @@ measure::post {
     }
 
     # data for the record and for box_tc
-    set text "temp vbg\n"
+    set text "temp vbg vbe1\n"
     foreach row $rows {
-        append text [format "%g %.9e\n" {*}$row]
+        append text [format "%g %.9e %.9e\n" {*}$row]
     }
     session::spit [measure::run_file tc.dat] $text
     set data [measure::read_data [measure::run_file tc.dat]]

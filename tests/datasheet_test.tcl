@@ -26,9 +26,11 @@ put [file join $run spec tc tt_vdd_3.6 command.log] "tc_ppm = 8.3\n"
 put [file join $run spec twice tt run.log] "x_us = 1\n"
 put [file join $run spec twice tt post.log] "x_us = 2\n"
 put [file join $run spec garbled tt run.log] "x_us = 1.0us\n"
-set text "temp vbg\n"
+# slopes of 20 uV/C and -1.4 mV/C from 20 to 35 C, curved outside
+set text "temp vbg vbe1\n"
 foreach temperature {-40 20 27 35 105} {
-    append text "$temperature [expr {1.2 + 20e-6 * ($temperature - 27) + 1e-6 * ($temperature - 27) ** 2 * ($temperature < 20 || $temperature > 35)}]\n"
+    set outside [expr {($temperature - 27) ** 2 * ($temperature < 20 || $temperature > 35)}]
+    append text "$temperature [expr {1.2 + 20e-6 * ($temperature - 27) + 1e-6 * $outside}] [expr {0.63 - 1.4e-3 * ($temperature - 27) - 1e-6 * $outside}]\n"
 }
 put [file join $run tc.dat] $text
 put [file join $run tc_short.dat] "temp vbg\n-40 1.19\n27 1.2\n105 1.19\n"
@@ -68,8 +70,10 @@ report "format: trailing zero kept" [expr {[sheet::format_value 8.5 3] eq "8.50"
 report "format: small value" [expr {[sheet::format_value 6.6e-9 2] eq "6.6e-09"}] [sheet::format_value 6.6e-9 2]
 
 # SLOPE AT 27 C
-near "slope_27: points from 20 to 35 C only" {sheet::slope_27 [file join $run tc.dat]} 20e-6 1e-9
-fails "slope_27: too few points" {sheet::slope_27 [file join $run tc_short.dat]} "*at least 3 needed*"
+near "slope_27: points from 20 to 35 C only" {sheet::slope_27 [file join $run tc.dat] vbg} 20e-6 1e-9
+near "slope_27: falling column" {sheet::slope_27 [file join $run tc.dat] vbe1} -1.4e-3 1e-9
+fails "slope_27: too few points" {sheet::slope_27 [file join $run tc_short.dat] vbg} "*at least 3 needed*"
+fails "slope_27: no such column" {sheet::slope_27 [file join $run tc_short.dat] vbe1} "*no column vbe1*"
 
 file delete -force $run
 puts "$passed passed, $failed failed"
