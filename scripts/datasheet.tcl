@@ -466,7 +466,7 @@ A tester at another temperature T moves each window by s (T - 27 C), the lower b
 the smaller and the upper bound by the larger of the slopes s over the corners and both
 supplies. The slopes of VBG and Vbe1 are fitted over the sweep points from 20 to 35 C (tc
 bench, tc.dat): s = [format %.1f [expr {1e6 * $sv_low}]] to [format %.1f [expr {1e6 * $sv_high}]] uV/C for VBG and [format %.3f [expr {1e3 * $se_low}]] to [format %.3f [expr {1e3 * $se_high}]] mV/C for Vbe1.
-PTAT's follows as s_VBG - [format %.4f [expr {1 + $r}]] s_Vbe1 = [format %.3f [expr {1e3 * $sp_low}]] to [format %.3f [expr {1e3 * $sp_high}]] mV/C (an ideal PTAT would give
+PTAT's slope follows as s_VBG - [format %.4f [expr {1 + $r}]] s_Vbe1 = [format %.3f [expr {1e3 * $sp_low}]] to [format %.3f [expr {1e3 * $sp_high}]] mV/C (an ideal PTAT would give
 PTAT_27 / 300.15 K = [format %.3f [expr {1e3 * [tcl::mathfunc::min {*}$ideal_ptat]}]] to [format %.3f [expr {1e3 * [tcl::mathfunc::max {*}$ideal_ptat]}]] mV/C). The specification's bounds on VBG do not
 move. For example:
 
