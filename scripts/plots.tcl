@@ -52,11 +52,11 @@ foreach run [list $macro_run $core_run] config {fieref bgr_core} netlist {schema
 [plot_lines $lines]"
 }
 gnuplot "$style
-set terminal pngcairo size 1100,460 font 'sans,10' noenhanced
+set terminal pngcairo size 1100,420 font 'sans,10' noenhanced
 set output '[file join $out_dir vbg_temperature.png]'
 set xlabel 'temperature (C)'
 set ylabel 'VBG (mV)'
-set key below center maxrows 2
+set key inside right center maxrows 3 samplen 2 at graph 0.98, graph 0.64
 set multiplot layout 1,2
 [join $panels \n]
 unset multiplot"
