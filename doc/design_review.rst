@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before design against the specification. Findings 1 to 10 are
 those of the design review of the plan; R2.1 and R2.2 come from a second reading of it.
-Findings 13 to 15 come from the review of the drawn core, the model and CI time (11 and 12
-concern the model, which is not built yet). M1 to M6 come from the review of the first cut
+Findings 11 to 15 come from the review of the drawn core, the model and CI time. M1 to M6 come from the review of the first cut
 on the schematic.
 Each fix was taken into the plan and then into the circuit. The last column names the
 bench or run that covers the fix. Benches in it run at every corner in CI unless the
@@ -70,8 +69,12 @@ column says otherwise.
    * - 7
      - A model with a fixed emission coefficient is off by 3.6 to 6.7 mV over temperature.
      - serious
-     - Not built yet: the model is on the pending list.
-     - model (pending).
+     - model/fieref_model.sv takes dVbe as NF(T) VT ln(N2/N1), with NF0 and its temperature
+       coefficient fitted to a block simulation of the pair (Q1 and Q2 from the netlist at
+       equal currents, 2 to 12 uA, -40 to 105 C); the cluster counts come from the count
+       list and the netlist, so a cluster slip reaches the fit.
+     - model prints dvbe_err_mv, the largest difference between the model's dVbe and the
+       pair's block simulation at -40, 27 and 105 C (row model_dvbe, 0.2 mV).
    * - 8
      - A source biased from VBG falls to 1.09 times the PTAT core load at the hot end.
      - minor
@@ -103,6 +106,30 @@ column says otherwise.
      - tbuf gates its header, bias and both output devices with TENH.
      - isolation prints pad_leak_ua over the forced sweep and tbuf_off_ua (rows
        isolation_pad_leak and isolation_tbuf_off).
+   * - 11
+     - The model fitted Vbe1 at a fixed current, while Q1 runs at dVbe/R2; the amplifier's
+       offset had no block to come from; either taken from the whole-macro run would make
+       the agreement circular.
+     - serious
+     - One cluster's Vbe(I, T) is fitted as the Gummel law (Is0, XTI, EG and an emission
+       coefficient with its temperature coefficient) over 2 to 12 uA and the twelve-point
+       temperature grid; the model solves I = dVbe/R2(T) with R2 from a block simulation of
+       one rppd unit (R at 27 C, TC1, TC2) and the unit counts; Vos(T) comes from an
+       open-loop DC sweep of bgr_amp with the core's input pair, its inputs at the model's
+       VA(T) through the core's source resistances; the supply path from an AC run of the
+       bandgap blocks; the test path from a DC sweep of tmux and tbuf. scripts/model_bench.tcl
+       takes these devices from the netlist; no figure of the whole-macro run enters the
+       model.
+     - model prints err_mv, the largest |VBG model - transistors| over -40 to 105 C (locked
+       row model_agreement, 2 mV), at every corner, and ptat_error_c (row model_ptat).
+   * - 12
+     - A 7:1 cluster slip moves both the model and the transistors, so err_mv cannot catch
+       it; a slip only the whole macro shows moves no model figure.
+     - serious
+     - The model bench prints the model's own box TC and VBG at 27 C, with project rows
+       model_tc (75 ppm/C) and model_vbg (1.15 to 1.25 V).
+     - The planted fault model_cluster (tests/faults/model_cluster.patch: one Q2 cluster
+       dropped from the schematic, 7:1) fails model_tc at every corner; err_mv stays met.
    * - 13
      - The ratios lived as single-device lengths in the schematic and as a constant in the
        tc script; drawn units need whole counts, and LVS does not compare resistor bodies,
