@@ -84,3 +84,35 @@ C {lab_pin.sym} 1620 470 0 1 {name=l51 lab=VBG}
 C {lab_pin.sym} 1620 530 0 1 {name=l52 lab=VSSA}
 C {lab_pin.sym} 1620 500 0 1 {name=l53 lab=VSSA}
 T {power-down: VBG to VSSA} 1660 490 0 0 0.2 0.2 {}
+T {SECOND-STAGE GATE CLAMP} -600 700 0 0 0.5 0.5 {}
+T {holds D1 near MN6's threshold while the first stage pulls it low at start-up, so MN6 sinks VBG's overshoot at once; off at the operating point} -600 740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPCR l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 900 0 0 {name=l200 lab=PB}
+C {lab_pin.sym} 20 870 0 1 {name=l201 lab=VDDA}
+C {lab_pin.sym} 20 930 0 1 {name=l202 lab=GR}
+C {lab_pin.sym} 20 900 0 1 {name=l203 lab=VDDA}
+T {replica current: one bias unit} 60 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MR2 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 900 0 0 {name=l210 lab=GR}
+C {lab_pin.sym} 420 870 0 1 {name=l211 lab=GR}
+C {lab_pin.sym} 420 930 0 1 {name=l212 lab=GM}
+C {lab_pin.sym} 420 900 0 1 {name=l213 lab=VSSA}
+T {level shift, matches MCL's gate-source drop} 460 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1100 0 0 {name=MR1 l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1100 0 0 {name=l220 lab=GM}
+C {lab_pin.sym} 420 1070 0 1 {name=l221 lab=GM}
+C {lab_pin.sym} 420 1130 0 1 {name=l222 lab=VSSA}
+C {lab_pin.sym} 420 1100 0 1 {name=l223 lab=VSSA}
+T {MN6 replica at about a twentieth of its current density: GM sits below D1 at the operating point} 460 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MCL l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 900 0 0 {name=l230 lab=GR}
+C {lab_pin.sym} 820 870 0 1 {name=l231 lab=VDDA}
+C {lab_pin.sym} 820 930 0 1 {name=l232 lab=D1}
+C {lab_pin.sym} 820 900 0 1 {name=l233 lab=VSSA}
+T {clamp: sources into D1 only when D1 falls below GM} 860 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MNPDG l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 900 0 0 {name=l240 lab=PDH}
+C {lab_pin.sym} 1220 870 0 1 {name=l241 lab=GR}
+C {lab_pin.sym} 1220 930 0 1 {name=l242 lab=VSSA}
+C {lab_pin.sym} 1220 900 0 1 {name=l243 lab=VSSA}
+T {power-down: clamp off} 1260 890 0 0 0.2 0.2 {}

@@ -182,12 +182,14 @@ column says otherwise.
      - VBG overshoots to 1.42 V on a 10 us VDDA ramp and to 1.62 V on the release of PD
        at ss_cold, above the 1.32 V top of the 1.2 V domain.
      - serious
-     - Kick on PB weakened (l = 200 um): 1.43 V on PD release at ss_cold. The overshoot on
-       the ramp is not mended: the second stage's gate sits near VSSA while the core
-       starts and needs microseconds to reach its bias, while the output source charges
-       VBG. The attempts are listed in doc/failures.md.
-     - ramp_fast, ramp_slow, pd_release and vddd_loss print vbg_peak_v (rows vbg_peak_*,
-       the missed ones in signoff/pending with their figures).
+     - Kick on PB weakened (l = 200 um): 1.43 V on PD release at ss_cold. The rest came
+       from the second stage's gate (D1), which sat near VSSA while the core started and
+       needed about 2 us to reach MN6's threshold while the output source charged VBG: a
+       clamp in bgr_amp (MCL, with a replica of MN6 at a twentieth of its current density)
+       now holds D1 near that threshold through the start-up and is off at the operating
+       point. Peaks 1.249 to 1.305 V. The attempts are listed in doc/failures.md.
+     - ramp_fast, ramp_slow, pd_release and vddd_loss print vbg_peak_v (rows vbg_peak_*)
+       at every corner.
    * - M5
      - No figure gave the VDDA current in power-down.
      - minor
