@@ -258,7 +258,16 @@ proc sheet::overshoot {report} {
         }
     }
     if {![llength $missed]} {
-        return "VBG stays below 1.32 V, the top of the 1.2 V domain, at every corner of the run."
+        set peak 0.0
+        foreach {figure words} $events {
+            dict for {corner value} [at_corners $report $figure] {
+                if {$value > $peak} {
+                    set peak $value
+                    set where "$words at $corner ([lindex [split $figure .] 0] bench)"
+                }
+            }
+        }
+        return "VBG stays below 1.32 V, the top of the 1.2 V domain, at every corner of the run: its\nhighest peak is [format %.3f $peak] V, $where."
     }
     set text "The peak rows are unmet. VBG overshoots before it settles, above 1.32 V, the top of\nthe 1.2 V domain of the column ADCs: [join $missed {; }]."
     if {[llength $met]} {
