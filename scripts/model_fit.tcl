@@ -79,19 +79,25 @@ proc modelfit::blocks_include {devices} {
 
 # RPPD UNIT
 
-# R(T) = R0 (1 + TC1 dT + TC2 dT^2); returns r0 tc1 tc2 and the largest relative residual
-proc modelfit::unit_fit {temperatures resistances} {
+# y(T) = C0 + C1 dT + C2 dT^2 by least squares; returns c0 c1 c2 and the fitted values
+proc modelfit::quadratic {temperatures values} {
     variable t0
-    measure::same_length $temperatures $resistances
+    measure::same_length $temperatures $values
     set d1 [lmap temperature $temperatures {expr {$temperature - $t0}}]
     set d2 [lmap delta $d1 {expr {$delta * $delta}}]
-    lassign [measure::regress $resistances [list $d1 $d2]] r0 b1 b2
+    lassign [measure::regress $values [list $d1 $d2]] c0 c1 c2
+    set fitted [lmap delta $d1 {expr {$c0 + $c1 * $delta + $c2 * $delta * $delta}}]
+    list $c0 $c1 $c2 $fitted
+}
+
+# R(T) = R0 (1 + TC1 dT + TC2 dT^2); returns r0 tc1 tc2 and the largest relative residual
+proc modelfit::unit_fit {temperatures resistances} {
+    lassign [quadratic $temperatures $resistances] r0 b1 b2 fitted
     if {$r0 <= 0} {
         error "unit resistance fits to $r0"
     }
     set worst 0.0
-    foreach delta $d1 resistance $resistances {
-        set fit [expr {$r0 + $b1 * $delta + $b2 * $delta * $delta}]
+    foreach fit $fitted resistance $resistances {
         set worst [expr {max($worst, abs($fit / $resistance - 1))}]
     }
     dict create r0 $r0 tc1 [expr {$b1 / $r0}] tc2 [expr {$b2 / $r0}] residual $worst
@@ -238,14 +244,10 @@ proc modelfit::offset {inputs outputs target} {
 
 # Vos(T) = VOS0 + VOS1 dT + VOS2 dT^2; returns vos0 vos1 vos2 and the largest residual
 proc modelfit::offset_fit {temperatures offsets} {
-    variable t0
-    measure::same_length $temperatures $offsets
-    set d1 [lmap temperature $temperatures {expr {$temperature - $t0}}]
-    set d2 [lmap delta $d1 {expr {$delta * $delta}}]
-    lassign [measure::regress $offsets [list $d1 $d2]] vos0 vos1 vos2
+    lassign [quadratic $temperatures $offsets] vos0 vos1 vos2 fitted
     set worst 0.0
-    foreach delta $d1 offset $offsets {
-        set worst [expr {max($worst, abs($vos0 + $vos1 * $delta + $vos2 * $delta * $delta - $offset))}]
+    foreach fit $fitted offset $offsets {
+        set worst [expr {max($worst, abs($fit - $offset))}]
     }
     dict create vos0 $vos0 vos1 $vos1 vos2 $vos2 residual $worst
 }
