@@ -97,19 +97,19 @@ C {lab_pin.sym} 380 900 0 0 {name=l210 lab=GR}
 C {lab_pin.sym} 420 870 0 1 {name=l211 lab=GR}
 C {lab_pin.sym} 420 930 0 1 {name=l212 lab=GM}
 C {lab_pin.sym} 420 900 0 1 {name=l213 lab=VSSA}
-T {level shift, matches MCL's gate-source drop} 460 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1100 0 0 {name=MR1 l=4u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {level shift for MCL's gate, half MCL's width} 460 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1100 0 0 {name=MR1 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1100 0 0 {name=l220 lab=GM}
 C {lab_pin.sym} 420 1070 0 1 {name=l221 lab=GM}
 C {lab_pin.sym} 420 1130 0 1 {name=l222 lab=VSSA}
 C {lab_pin.sym} 420 1100 0 1 {name=l223 lab=VSSA}
-T {MN6 replica at about a twentieth of its current density: GM sits below D1 at the operating point} 460 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MCL l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MN6 replica at about a tenth of its current density: GM sits below D1 at the operating point} 460 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MCL l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 900 0 0 {name=l230 lab=GR}
 C {lab_pin.sym} 820 870 0 1 {name=l231 lab=VDDA}
 C {lab_pin.sym} 820 930 0 1 {name=l232 lab=D1}
 C {lab_pin.sym} 820 900 0 1 {name=l233 lab=VSSA}
-T {clamp: sources into D1 only when D1 falls below GM} 860 890 0 0 0.2 0.2 {}
+T {clamp: sources into D1 only when D1 falls to about GM} 860 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MNPDG l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l240 lab=PDH}
 C {lab_pin.sym} 1220 870 0 1 {name=l241 lab=GR}

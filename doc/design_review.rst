@@ -185,7 +185,7 @@ column says otherwise.
      - Kick on PB weakened (l = 200 um): 1.43 V on PD release at ss_cold. The rest came
        from the second stage's gate (D1), which sat near VSSA while the core started and
        needed about 2 us to reach MN6's threshold while the output source charged VBG: a
-       clamp in bgr_amp (MCL, with a replica of MN6 at a twentieth of its current density)
+       clamp in bgr_amp (MCL, with a replica of MN6 at a tenth of its current density)
        now holds D1 near that threshold through the start-up and is off at the operating
        point. Peaks 1.249 to 1.305 V. The attempts are listed in doc/failures.md.
      - ramp_fast, ramp_slow, pd_release and vddd_loss print vbg_peak_v (rows vbg_peak_*)

@@ -188,19 +188,20 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
      (from 1.62 V), 1.42 V at tt, 1.38 V at ff_hot; the ramp peak stays 1.42 V at ss_cold
      and rises to 1.40 V at tt. Taken, with the start-up margins unchanged (drive at least
      7.5 uA, release 0.35 V under the operating point at ss_cold).
-  7. A clamp on D1 in bgr_amp: MCL (20/2 um) sources into D1 from VDDA with its gate at
-     GR, two diodes above VSSA fed by one bias unit from PB: MR2, matched to MCL, on MR1, a
-     replica of MN6 at about a twentieth of its current density. MCL conducts only while
-     D1 is below MR1's gate voltage, so through the start-up D1 waits near MN6's threshold
-     (0.65 V instead of 0.17 V at ss_cold) and MN6 sinks the overshoot at once; at the
-     operating point MCL is off (settled VBG unchanged to 0.1 mV at every corner). A first
-     cut with MCL 1/2 um and MR1 128/16 um lifted D1 too late (ramp peak 1.397 V at
-     ss_cold: MR1's gate charged slowly); MR1 32/4 um with MCL 10/2 um gave 1.264 V on the
-     ramp but 1.319 V on PD release at ff_hot; MCL 20/2 um gave the figures below.
-- Fix: attempt 7. Peaks on the schematic (signoff sim at each corner): 10 us ramp 1.249 V
-  at ss_cold and 1.254 V at ff_hot; PD release 1.268, 1.284 and 1.305 V at ss_cold, tt and
-  ff_hot. The replica adds about 1 uA of VDDA current (29.0 uA at tt); the start-up drive
-  at ss_cold fell from 7.50 to 7.23 uA (row startup_drive: 1 uA).
+  7. A clamp on D1 in bgr_amp: MCL (40/2 um) sources into D1 from VDDA with its gate at
+     GR, two diodes above VSSA fed by one bias unit from PB: MR2 (20/2 um) on MR1, a
+     replica of MN6 at about a tenth of its current density. MCL conducts only while D1
+     falls to about MR1's gate voltage, so through the start-up D1 waits near MN6's
+     threshold (about 0.65 V instead of 0.17 V at ss_cold) and MN6 sinks the overshoot at
+     once; at the operating point MCL is off. A first cut with MCL 1/2 um and MR1
+     128/16 um lifted D1 too late (ramp peak 1.397 V at ss_cold: MR1's gate charged
+     slowly). MR1 32/4 um with MCL 10/2 um gave 1.264 V on the ramp but 1.319 V on PD
+     release at ff_hot; with MCL 20/2 um every CI corner was met (PD release 1.305 V at
+     ff_hot) but the crossing run reached 1.337 V on PD release at ss, -40 C, 3.6 V and
+     lost startup_dc's operating point at ff, 105 C, 3.0 V; MCL 40/2 um with MR1 16/4 um
+     gave 1.301 V there and ran startup_dc.
+- Fix: attempt 7, final sizes. Figures of the CI run are in the README; the crossing run
+  is in doc/crossings.md.
 
 ## TEST_OUT overshoots the pad range on a select
 
