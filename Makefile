@@ -80,8 +80,9 @@ mismatch: netlists logic
 
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of crossings/fieref.toml, once before
-# the corners count as closed; not part of the test target. About 100 minutes with two
-# ngspice at once (CORES=2), about 25 with six.
+# the corners count as closed; not part of the test target. The last run took 12 minutes
+# with six ngspice at once (CORES=6); an operating point that searches for minutes can
+# make it two or three times longer.
 CORES ?= 2
 crossings: netlists logic
 	tclsh scripts/crossings.tcl $(CORES)

@@ -9,8 +9,9 @@ source [file join [file dirname [info script]] counts.tcl]
 namespace eval sheet {
     variable corners {ss_cold tt ff_hot}
     variable missing {}
-    # VBG sigma of make mismatch, 200 fixed seeds at tt, a run outside CI
-    variable sigma_200 8.55e-3
+    # VBG sigma of make mismatch, 200 fixed seeds at tt, a run outside CI on the circuit of
+    # commit 3768edb (README, section Results)
+    variable sigma_200 8.498e-3
 }
 
 # REPORTS

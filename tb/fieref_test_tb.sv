@@ -17,7 +17,7 @@ module fieref_test_tb;
   // tester procedure gives them. TEST_ERR is the specification's limit on |TEST_OUT - node|.
   localparam real WAIT_VBG_NS = 9000.0;
   localparam real WAIT_VBE_NS = 6000.0;
-  localparam real VBG_MIN  = 1.1766;
+  localparam real VBG_MIN  = 1.1769;
   localparam real VBG_MAX  = 1.2460;
   localparam real VBE_MIN  = 0.6232;
   localparam real VBE_MAX  = 0.6482;
