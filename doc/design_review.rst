@@ -187,7 +187,8 @@ column says otherwise.
        needed about 2 us to reach MN6's threshold while the output source charged VBG: a
        clamp in bgr_amp (MCL, with a replica of MN6 at a tenth of its current density)
        now holds D1 near that threshold through the start-up and is off at the operating
-       point. Peaks 1.249 to 1.305 V. The attempts are listed in doc/failures.md.
+       point. Peaks in the CI run and at the crossings: README and doc/crossings.md (at most
+       1.300 V, PD release at ss, -40 C, 3.6 V). The attempts are listed in doc/failures.md.
      - ramp_fast, ramp_slow, pd_release and vddd_loss print vbg_peak_v (rows vbg_peak_*)
        at every corner.
    * - M5
