@@ -61,74 +61,49 @@ set multiplot layout 1,2
 [join $panels \n]
 unset multiplot"
 
-# PSRR AGAINST FREQUENCY
-set lines [lmap corner $corners {
-    set path [record $macro_run psrr $corner psrr.dat]
-    string cat "'$path' using 1:2 skip 1 with lines title '$corner'"
-}]
-gnuplot "$style
-set output '[file join $out_dir psrr.png]'
-set title 'PSRR from VDDA to VBG, schematic (fieref psrr bench)'
+# ONE CURVE A CORNER
+# A record of one bench at each corner; using is gnuplot's column expression, settings the
+# plot's own lines (title, axes)
+proc corner_plot {name bench file using label settings} {
+    global corners macro_run out_dir style
+    set lines [lmap corner $corners {
+        set path [record $macro_run $bench $corner $file]
+        string cat "'$path' using $using skip 1 with lines title '$label$corner'"
+    }]
+    gnuplot "$style
+set output '[file join $out_dir $name.png]'
+$settings
+[plot_lines $lines]"
+}
+
+corner_plot psrr psrr psrr.dat 1:2 "" {set title 'PSRR from VDDA to VBG, schematic (fieref psrr bench)'
 set logscale x
 set format x '%.0s%c'
 set xlabel 'frequency (Hz)'
 set ylabel 'PSRR (dB)'
-set key top right
-[plot_lines $lines]"
+set key top right}
 
-# OUTPUT NOISE DENSITY
-set lines [lmap corner $corners {
-    set path [record $macro_run noise $corner noise.dat]
-    string cat "'$path' using 1:(\$2*1e9) skip 1 with lines title '$corner'"
-}]
-gnuplot "$style
-set output '[file join $out_dir noise.png]'
-set title 'Output noise density at VBG, schematic (fieref noise bench, .noise)'
+corner_plot noise noise noise.dat {1:($2*1e9)} "" {set title 'Output noise density at VBG, schematic (fieref noise bench, .noise)'
 set logscale xy
 set format x '%.0s%c'
 set xlabel 'frequency (Hz)'
 set ylabel 'noise density (nV/rtHz)'
-set key top right
-[plot_lines $lines]"
+set key top right}
 
-# START-UP ON A 10 US VDDA RAMP
-set lines [lmap corner $corners {
-    set path [record $macro_run ramp_fast $corner settle.dat]
-    string cat "'$path' using (\$1*1e6):2 skip 1 with lines title 'VBG, $corner'"
-}]
-gnuplot "$style
-set output '[file join $out_dir startup_ramp.png]'
-set title 'Start-up, VDDA 0 to its corner value in 10 us, schematic (fieref ramp_fast bench)'
+corner_plot startup_ramp ramp_fast settle.dat {($1*1e6):2} "VBG, " {set title 'Start-up, VDDA 0 to its corner value in 10 us, schematic (fieref ramp_fast bench)'
 set xlabel 'time (us)'
 set ylabel 'VBG (V)'
-set xrange \[0:40\]
-[plot_lines $lines]"
+set xrange [0:40]}
 
-# START-UP ON THE RELEASE OF PD
 # PD falls at 100 us in the pd_release deck; time is counted from there.
-set lines [lmap corner $corners {
-    set path [record $macro_run pd_release $corner settle.dat]
-    string cat "'$path' using ((\$1-100e-6)*1e6):2 skip 1 with lines title 'VBG, $corner'"
-}]
-gnuplot "$style
-set output '[file join $out_dir startup_pd.png]'
-set title 'Start-up on the release of PD, schematic (fieref pd_release bench)'
+corner_plot startup_pd pd_release settle.dat {(($1-100e-6)*1e6):2} "VBG, " {set title 'Start-up on the release of PD, schematic (fieref pd_release bench)'
 set xlabel 'time from the release (us)'
 set ylabel 'VBG (V)'
-set xrange \[-5:40\]
-[plot_lines $lines]"
+set xrange [-5:40]}
 
-# TEST_OUT AFTER EACH SELECT
 # The VBG frame starts at 80 us, the off frame at 121 us and the Vbe1 frame at 125 us.
-set lines [lmap corner $corners {
-    set path [record $macro_run testmode $corner glitch.dat]
-    string cat "'$path' using (\$1*1e6):3 skip 1 with lines title 'TEST_OUT, $corner'"
-}]
-gnuplot "$style
-set output '[file join $out_dir testmode.png]'
-set title 'TEST_OUT, VBG then Vbe1 selected at 10 MHz, schematic (fieref testmode bench)'
+corner_plot testmode testmode glitch.dat {($1*1e6):3} "TEST_OUT, " {set title 'TEST_OUT, VBG then Vbe1 selected at 10 MHz, schematic (fieref testmode bench)'
 set xlabel 'time (us)'
 set ylabel 'TEST_OUT (V)'
 set key top right
-set xrange \[75:175\]
-[plot_lines $lines]"
+set xrange [75:175]}

@@ -10,8 +10,11 @@ scale pair R3 that lifts the HBT's low zero-TC voltage to 1.22 V. Every resistor
 of one rppd unit, in the counts of cells/bgr_core.counts (R1 26, R2 3, R3 152), which the
 layout script, the schematic generator and the tc bench all read. A two-stage Miller
 amplifier drives VBG, and its output source follows a PTAT current reference that tracks the
-core's own load. The test logic is synthesisable SystemVerilog behind four non-latching
-level shifters.
+core's own load; a clamp holds the second stage's gate near its threshold through the
+start-up, so VBG does not overshoot the 1.2 V domain. The test logic is synthesisable
+SystemVerilog behind four non-latching level shifters, taken through the stock OpenROAD
+flow, and a real-number SystemVerilog model, fitted at each corner to block simulations,
+stands for the macro in the logic's bench and in long records.
 
 ## Block diagram
 
@@ -36,71 +39,80 @@ level shifters.
 | tmux | VBG and Vbe1 transmission gates, MUXO hold and the break-before-make sequencer |
 | tbuf | unity-gain test buffer, unpowered with test mode off |
 | fieref_test | key-locked serial test control (rtl/fieref_test.sv) |
+| fieref_model | real-number model of VBG, Vbe1 and the test path (model/fieref_model.sv) |
 
-The leaf cells are xschem schematics in cells/, the top level is spice/fieref.spice, and
-the benches are ngspice decks in benches/. doc/datasheet.md has the pins, the tester
-procedure and the PTAT formula, doc/design_review.rst the review table,
-doc/failures.md the design failures met so far, and doc/crossings.md the runs at the
-crossing corners.
+The leaf cells are xschem schematics in cells/, the top level is spice/fieref.spice, the
+benches are ngspice decks in benches/ driven where needed by Tcl scripts in scripts/, the
+model is model/fieref_model.sv, and the flow's configuration is in flow/.
+doc/datasheet.md (generated from doc/datasheet.md.in and a sign-off run) has the pins, the
+electrical characteristics over the corners, the curves and the tester procedure with its
+waits and pass windows; doc/design_review.rst has the review table, doc/failures.md the
+design failures met so far, and doc/crossings.md the runs at the crossing corners.
 
 ## Results
 
-CI (`.ci/run`, which calls `make test`) ran on a clean clone of commit d89b7e8 on
-2026-12-25 in 9.8 minutes of wall time on 8 cores, and exited 0 (only this README changed
-after that commit). Its last lines were
-SIGNOFF PASS for bgr_core and SIGNOFF OPEN for fieref, with the planted faults caught
-3 of 3 (start-up, key check, layout). The first table is spec/table.md of signoff/fieref.toml
-in that run. Every analog figure in it comes from the schematic: the leaf cells netlisted
-by xschem and the whole macro in ngspice with estimated wire loads. The two logic rows
-come from the Icarus benches of the RTL. None comes from the model, which is not built.
-"Not measured" rows have no bench yet, and they and the missed overshoot rows stand in
-signoff/pending with the other open items.
+CI (`.ci/run`, which calls `make test`) ran on a clean clone of commit 0ffdef8 on
+2026-12-25 in 11.0 minutes of wall time on 8 cores, and exited 0; only README.md, doc/datasheet.md and doc/plots (generated from this run's folders) and scripts/plots.tcl (its plots the same to the byte) changed after that commit. Its last lines
+were SIGNOFF PASS for bgr_core and SIGNOFF PASS for fieref, with the planted faults caught
+4 of 4: the start-up slip (no_pc_kick, at pd_release), the key check (key_check, at the
+logic bench), the layout slip (cluster_on_va, at LVS) and the model slip (model_cluster, one
+Q2 cluster dropped, at the model's own TC). The first table is spec/table.md of
+signoff/fieref.toml in that run. Every analog figure in it comes from the schematic: the
+leaf cells netlisted by xschem and the whole macro in ngspice with estimated wire loads;
+the model rows compare the real-number model with that schematic. The logic rows come from
+the Icarus benches of the RTL with the model on its outputs, and the flow rows from the
+stock OpenROAD flow. signoff/pending, which CI prints first, holds no row of the
+specification; it names two items that stay open, given below the tables.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| settled VBG into the 2 pF column-reference load, whole macro, test mode off | at least 1.15, at most 1.25 | 1.2201 | V | tt | 1.2201 | 1.2201 | met on the schematic |
-| the whole macro reaches its bandgap operating point at every corner (no false or rail state) | at least 1.1, at most 1.3 | 1.2238 | V | ss_cold | 1.2137 | 1.2238 | met on the schematic |
-| box method, -40 to 105 C: (max - min) / (VBG at 27 C x 145 C); on the extracted core once it is drawn | at most 75 | 17.161 | ppm/C | ss_cold vdd=3.6 | 8.3258 | 17.161 | met on the schematic |
-| stretch: box-method TC | at most 35 | 17.161 | ppm/C | ss_cold vdd=3.6 | 8.3258 | 17.161 | met on the schematic (stretch) |
-| mismatch sigma of VBG, 30 fixed-seed samples at the typical corner | at most 0.014 | 0.0089526 | V | tt, sigma of 30 samples | 0.0089526 | 0.0089526 | met on the schematic |
-| rejection of VDDA ripple at VBG, 10 kHz | at least 40 | 56.593 | dB | ss_cold | 56.593 | 57.953 | met on the schematic |
-| stretch: rejection of VDDA ripple at VBG, 1 MHz | at least 20 | 28.125 | dB | ff_hot | 28.125 | 29.045 | met on the schematic (stretch) |
-| output noise density at VBG, 10 kHz, from .noise | at most 600 | 458.8 | nV/rtHz | ff_hot | 372.45 | 458.8 | met on the schematic |
-| VDDA ramps 0 to its corner value in 10 us: VBG within 1% of its final value, counted from VDDA = 3.0 V | at most 50 | 5.6092 | us | ss_cold | 2.5098 | 5.6092 | met on the schematic |
+| settled VBG into the 2 pF column-reference load, whole macro, test mode off | at least 1.15, at most 1.25 | 1.2198 | V | tt | 1.2198 | 1.2198 | met on the schematic |
+| the whole macro reaches its bandgap operating point at every corner (no false or rail state) | at least 1.1, at most 1.3 | 1.2235 | V | ss_cold | 1.2135 | 1.2235 | met on the schematic |
+| box method, -40 to 105 C: (max - min) / (VBG at 27 C x 145 C); on the extracted core once it is drawn | at most 75 | 16.104 | ppm/C | ss_cold vdd=3.6 | 8.39 | 16.104 | met on the schematic |
+| stretch: box-method TC | at most 35 | 16.104 | ppm/C | ss_cold vdd=3.6 | 8.39 | 16.104 | met on the schematic (stretch) |
+| mismatch sigma of VBG, 30 fixed-seed samples at the typical corner | at most 0.014 | 0.0087635 | V | tt, sigma of 30 samples | 0.0087635 | 0.0087635 | met on the schematic |
+| rejection of VDDA ripple at VBG, 10 kHz | at least 40 | 56.456 | dB | ss_cold | 56.456 | 57.808 | met on the schematic |
+| stretch: rejection of VDDA ripple at VBG, 1 MHz | at least 20 | 28.309 | dB | ff_hot | 28.309 | 29.24 | met on the schematic (stretch) |
+| output noise density at VBG, 10 kHz, from .noise | at most 600 | 457.55 | nV/rtHz | ff_hot | 369.48 | 457.55 | met on the schematic |
+| VDDA ramps 0 to its corner value in 10 us: VBG within 1% of its final value, counted from VDDA = 3.0 V | at most 50 | 3.6504 | us | ss_cold | 0.12775 | 3.6504 | met on the schematic |
 | VDDA ramps 0 to its corner value in 1 ms: VBG within 1% of its final value, counted from VDDA = 3.0 V | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic |
-| release of power-down from the all-off state: VBG within 1% of its final value, counted from the release | at most 50 | 8.5576 | us | ss_cold | 4.4962 | 8.5576 | met on the schematic |
-| no state keeps the enabled core at zero: VDDA ramps with VDDD absent, and VDDD lost with PD = 1 or with a selection on; VBG within 1% of its final value, worst case, counted from the event | at most 50 | 8.3624 | us | ss_cold | 4.4097 | 8.3624 | met on the schematic |
-| VDDA current with test mode off, averaged over a settled window of a transient | at most 50 | 27.956 | uA | tt | 27.956 | 27.956 | met on the schematic |
-| test mode on, VBG selected by the serial key and select: \|TEST_OUT - VBG\| into 30 pF and 100 kOhm | at most 4 | 0.42125 | mV | ff_hot | 0.24581 | 0.42125 | met on the schematic |
+| release of power-down from the all-off state: VBG within 1% of its final value, counted from the release | at most 50 | 7.1664 | us | ss_cold | 5.4689 | 7.1664 | met on the schematic |
+| no state keeps the enabled core at zero: VDDA ramps with VDDD absent, and VDDD lost with PD = 1 or with a selection on; VBG within 1% of its final value, worst case, counted from the event | at most 50 | 6.9701 | us | ss_cold | 5.3938 | 6.9701 | met on the schematic |
+| VDDA current with test mode off, averaged over a settled window of a transient | at most 50 | 29.016 | uA | tt | 29.016 | 29.016 | met on the schematic |
+| test mode on, VBG selected by the serial key and select: \|TEST_OUT - VBG\| into 30 pF and 100 kOhm | at most 4 | 0.42123 | mV | ff_hot | 0.24576 | 0.42123 | met on the schematic |
 | test mode on, Vbe1 selected: \|TEST_OUT - Vbe1\| into 30 pF and 100 kOhm | at most 4 | 0.43178 | mV | ff_hot | 0.2008 | 0.43178 | met on the schematic |
 | test logic can never change VBG: largest move of settled VBG between test off and each selection | at most 1 | 0.001 | mV | ff_hot | 0 | 0.001 | met on the schematic |
-| test logic can never change VBG: VBG stays within 1% of its settled value (the settling band) through every entry, selection change and exit of test mode | at most 1 | 0.14957 | % | ff_hot | 0.12398 | 0.14957 | met on the schematic |
+| test logic can never change VBG: VBG stays within 1% of its settled value (the settling band) through every entry, selection change and exit of test mode | at most 1 | 0.14683 | % | ff_hot | 0.12196 | 0.14683 | met on the schematic |
 | test mode off, pad path isolated and unpowered: largest move of settled VBG while TEST_OUT is forced from VSSA to VDDA | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| phase margin of the bandgap loop (amplifier, core and load), broken at the amplifier output | at least 45 | 71.158 | deg | ss_cold | 71.158 | 72.082 | met on the schematic |
-| phase margin of the test buffer into 30 pF and 100 kOhm | at least 45 | 63.803 | deg | ss_cold | 63.803 | 68.974 | met on the schematic |
-| largest \|VBG model - VBG transistors\| over the temperature grid -40 to 105 C, model parameters from block simulations at the same corner | at most 2 |  | mV |  |  |  | not measured |
+| phase margin of the bandgap loop (amplifier, core and load), broken at the amplifier output | at least 45 | 71.605 | deg | ss_cold | 71.605 | 72.291 | met on the schematic |
+| phase margin of the test buffer into 30 pF and 100 kOhm | at least 45 | 63.615 | deg | ss_cold | 63.615 | 68.975 | met on the schematic |
+| largest \|VBG model - VBG transistors\| over the temperature grid -40 to 105 C, model parameters from block simulations at the same corner | at most 2 | 0.049224 | mV | ss_cold | 0.036778 | 0.049224 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output bits unknown (x or z) after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| violations left by the router of the stock flow with sg13g2_stdcell | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| violations left by the router of the stock flow with sg13g2_stdcell | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 18.977 | ns | tt | 18.977 | 18.977 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1319 | ns | tt | 0.1319 | 0.1319 | met |
 | VBG under PD, before the release: the all-off state the start-up starts from | at most 10 | 0.0012636 | mV | ff_hot | 6.6064e-09 | 0.0012636 | met on the schematic |
-| VBG at the end of the pd_release record, 130 to 150 us after the release: the macro reached its operating point | at least 1.1, at most 1.3 | 1.2238 | V | ss_cold | 1.2138 | 1.2238 | met on the schematic |
-| output source over core load, lowest over the TC sweep | at least 1.3 | 1.3779 |  | ss_cold vdd=3.0 | 1.3779 | 1.4879 | met on the schematic |
-| temperature read from PTAT = VBG - (1 + R1/R3) Vbe1, scaled from its 27 C reading, against the true temperature over -40 to 105 C (ptat_plain_error_c gives VBG - Vbe1 read the same way) | at most 8 | 5.0385 | C | ff_hot vdd=3.6 | 5.007 | 5.0385 | met on the schematic |
+| VBG at the end of the pd_release record, 130 to 150 us after the release: the macro reached its operating point | at least 1.1, at most 1.3 | 1.2235 | V | ss_cold | 1.2135 | 1.2235 | met on the schematic |
+| output source over core load, lowest over the TC sweep | at least 1.3 | 1.3788 |  | ss_cold vdd=3.0 | 1.3788 | 1.4882 | met on the schematic |
+| temperature read from PTAT = VBG - (1 + R1/R3) Vbe1, scaled from its 27 C reading, against the true temperature over -40 to 105 C (ptat_plain_error_c gives VBG - Vbe1 read the same way) | at most 8 | 5.1075 | C | ss_cold vdd=3.0 | 5.0645 | 5.1075 | met on the schematic |
 | falling zeros of the net drive into VBG over 0 to 1.3 V: one operating point, no false one | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| net drive into VBG, lowest over forced VBG 0 to 1.0 V | at least 1 | 7.5006 | uA | ss_cold | 7.5006 | 13.16 | met on the schematic |
+| net drive into VBG, lowest over forced VBG 0 to 1.0 V | at least 1 | 6.8128 | uA | ss_cold | 6.8128 | 11.54 | met on the schematic |
 | start-up release level above the highest state that holds itself without injection | at least 0.1 | 0.68916 | V | ff_hot | 0.68916 | 0.86926 | met on the schematic |
-| start-up release level below the operating point | at least 0.1 | 0.35238 | V | ss_cold | 0.35238 | 0.52422 | met on the schematic |
-| test enable at VDDA level after VDDD is lost with a selection on | at most 0.1 | 1.9599e-07 | V | ff_hot | 3.9385e-12 | 1.9599e-07 | met on the schematic |
+| start-up release level below the operating point | at least 0.1 | 0.35154 | V | ss_cold | 0.35154 | 0.52326 | met on the schematic |
+| test enable at VDDA level after VDDD is lost with a selection on | at most 0.1 | 1.9599e-07 | V | ff_hot | 3.9519e-12 | 1.9599e-07 | met on the schematic |
 | test enable at VDDA level before VDDD is lost: the selection was really on | at least 2.5 | 3 | V | ss_cold | 3 | 3.6 | met on the schematic |
-| test mode off: largest TEST_OUT current while the pad is forced from VSSA to VDDA (the pad path is isolated) | at most 0.1 | 0.0007757 | uA | ff_hot | 6.1148e-05 | 0.0007757 | met on the schematic |
-| test mode off: VDDA current of the test buffer, driven by the macro's own bias and enables (the pad path is unpowered) | at most 0.1 | 0.00086048 | uA | ff_hot | 1.658e-06 | 0.00086048 | met on the schematic |
-| highest VBG of the whole 10 us VDDA ramp record: within the 1.2 V domain of the column ADCs | at most 1.32 | 1.4181 | V | ss_cold | 1.3269 | 1.4181 | missed on the schematic |
-| highest VBG of the whole 1 ms VDDA ramp record: within the 1.2 V domain of the column ADCs | at most 1.32 | 1.2429 | V | tt | 1.2239 | 1.2429 | met on the schematic |
-| highest VBG of the whole pd_release record, the release of power-down included: within the 1.2 V domain of the column ADCs | at most 1.32 | 1.4262 | V | ss_cold | 1.3821 | 1.4262 | missed on the schematic |
-| highest VBG over the records of every VDDD event (each with its own VDDA ramp): within the 1.2 V domain of the column ADCs | at most 1.32 | 1.4262 | V | ss_cold | 1.3821 | 1.4262 | missed on the schematic |
-| VDDA current under PD, averaged over a settled window of the pd_release transient before the release (the datasheet's limit) | at most 1 | 0.30785 | uA | ff_hot | 0.2798 | 0.30785 | met on the schematic |
+| test mode off: largest TEST_OUT current while the pad is forced from VSSA to VDDA (the pad path is isolated) | at most 0.1 | 0.0007757 | uA | ff_hot | 6.1131e-05 | 0.0007757 | met on the schematic |
+| test mode off: VDDA current of the test buffer, driven by the macro's own bias and enables (the pad path is unpowered) | at most 0.1 | 0.00086048 | uA | ff_hot | 1.6578e-06 | 0.00086048 | met on the schematic |
+| highest VBG of the whole 10 us VDDA ramp record: within the 1.2 V domain of the column ADCs | at most 1.32 | 1.2237 | V | ss_cold | 1.2154 | 1.2237 | met on the schematic |
+| highest VBG of the whole 1 ms VDDA ramp record: within the 1.2 V domain of the column ADCs | at most 1.32 | 1.2269 | V | tt | 1.2157 | 1.2269 | met on the schematic |
+| highest VBG of the whole pd_release record, the release of power-down included: within the 1.2 V domain of the column ADCs | at most 1.32 | 1.2593 | V | ff_hot | 1.2333 | 1.2593 | met on the schematic |
+| highest VBG over the records of every VDDD event (each with its own VDDA ramp): within the 1.2 V domain of the column ADCs | at most 1.32 | 1.2592 | V | ff_hot | 1.2332 | 1.2592 | met on the schematic |
+| VDDA current under PD, averaged over a settled window of the pd_release transient before the release (the datasheet's limit) | at most 1 | 0.30813 | uA | ff_hot | 0.2798 | 0.30813 | met on the schematic |
+| box-method TC of the model's VBG over -40 to 105 C, parameters from block simulations at the corner | at most 75 | 16.051 | ppm/C | ss_cold | 8.837 | 16.051 | met on the schematic |
+| the model's VBG at 27 C, parameters from block simulations at the corner | at least 1.15, at most 1.25 | 1.226 | V | ss_cold | 1.2161 | 1.226 | met on the schematic |
+| largest \|model dVbe - pair block simulation\| at -40, 27 and 105 C, at the model's branch current | at most 0.2 | 0.006 | mV | ss_cold | 0.0038675 | 0.006 | met on the schematic |
+| temperature read from PTAT = VBG - (1 + R1/R3) Vbe1, scaled from 27 C: the model's reading against the transistors' over -40 to 105 C | at most 2 | 0.043513 | C | ss_cold | 0.037627 | 0.043513 | met on the schematic |
 
 The drawn core's own configuration, signoff/bgr_core.toml, in the same run: zero DRC errors,
 an LVS match, and the TC of the whole macro with bgr_core simulated from its extraction
@@ -108,7 +120,7 @@ an LVS match, and the TC of the whole macro with bgr_core simulated from its ext
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| box method, -40 to 105 C: (max - min) / (VBG at 27 C x 145 C), whole macro with the drawn core extracted | at most 75 | 17.161 | ppm/C | ss_cold vdd=3.6 | 8.3258 | 17.161 | met |
+| box method, -40 to 105 C: (max - min) / (VBG at 27 C x 145 C), whole macro with the drawn core extracted | at most 75 | 16.104 | ppm/C | ss_cold vdd=3.6 | 8.39 | 16.104 | met |
 
 TC side by side, box method over -40 to 105 C in ppm/C, from the same CI run. The
 extraction adds only capacitance, so the settled VBG, and with it the TC, is the
@@ -116,32 +128,53 @@ schematic's to the printed digits.
 
 | corner, VDDA | schematic (fieref.toml) | extracted core (bgr_core.toml) |
 |---|---|---|
-| tt, 3.0 V | 8.50 | 8.50 |
-| tt, 3.6 V | 8.33 | 8.33 |
-| ss_cold, 3.0 V | 17.06 | 17.06 |
-| ss_cold, 3.6 V | 17.16 | 17.16 |
-| ff_hot, 3.0 V | 15.48 | 15.48 |
-| ff_hot, 3.6 V | 15.25 | 15.25 |
+| tt, 3.0 V | 8.46 | 8.46 |
+| tt, 3.6 V | 8.39 | 8.39 |
+| ss_cold, 3.0 V | 16.00 | 16.00 |
+| ss_cold, 3.6 V | 16.10 | 16.10 |
+| ff_hot, 3.0 V | 15.69 | 15.69 |
+| ff_hot, 3.6 V | 15.48 | 15.48 |
 
 The noise bench names its largest contributors at 10 kHz in that run: at ff_hot, where
-the total is 459 nV/rtHz, MP1 and MP2 give 236 nV/rtHz each and the mirror device MN4
-179 nV/rtHz.
+the total is 458 nV/rtHz, MP1 and MP2 give 235 nV/rtHz each and the mirror
+device MN4 179 nV/rtHz.
 
 Mismatch: `make mismatch` (200 fixed seeds at tt, schematic, outside CI) gave a VBG sigma
-of 8.55 mV on the circuit of commit a741195; the start-up kick was weakened after it, which
-leaves the settled VBG unchanged. A fit of VBG
-on the amplifier offset (VA - VB) and on the pair's dVbe (VA - VC) of every sample splits
-it into 7.08 mV from the HBT clusters, 4.79 mV from the amplifier and 0.77 mV from the
-rest. The 30-sample row in CI is in the table above. No other 200-run result was made.
+of 8.50 mV on the circuit of commit 3768edb, the circuit of the CI run above. A fit of VBG on the
+amplifier offset (VA - VB) and on the pair's dVbe (VA - VC) of every sample splits it into
+7.07 mV from the HBT clusters, 4.78 mV from the amplifier and 0.77 mV from the
+rest. The 30-sample row of the CI run is in the table above (8.76 mV). The one earlier
+200-sample run, on the circuit before the start-up kick was weakened and the gate clamp
+added, gave 8.55 mV.
 
-![VBG against temperature](doc/plots/vbg_temperature.png)
+VBG stays below 1.32 V, the top of the 1.2 V domain of the column ADCs, through every
+start-up: its highest peak in the run is 1.259 V, on the release of PD at ff_hot. Until
+the clamp on the second-stage gate went in, it overshot to 1.42 V on a 10 us VDDA ramp and
+1.43 V on the release of PD at ss_cold; doc/failures.md has the cause and the seven
+attempts.
+
+Open items, as signoff/pending gives them:
+- core_in_fieref: signoff/fieref.toml simulates bgr_core's schematic, not its extraction.
+  The small-signal benches need an operating point from ngspice's sparse solver, and the
+  52 dummy HBTs of the drawn ring, all terminals on VSSA, stop it: with them ngspice
+  reaches only its transient operating point, 2.5 minutes a bench and corner, or none
+  (doc/failures.md). The extracted core is simulated in signoff/bgr_core.toml, whose TC
+  equals the schematic's at every corner and supply (table above).
+- kit_rule_decks (tool): the kit's DRC deck may miss some wide-metal spacings and reads
+  LU.b loosely; the project's own rule deck measures both on the drawn core (section Drawn
+  core).
+
+![VBG against temperature, schematic and extracted core](doc/plots/vbg_temperature.png)
 
 ![Start-up on a 10 us VDDA ramp](doc/plots/startup_ramp.png)
 
-The plots are drawn by scripts/plots.tcl (`make plots`) from the records of the same run.
-During a 10 us VDDA ramp VBG overshoots before it settles, to 1.42 V at ss_cold and
-1.40 V at tt, and on the release of PD to 1.43 V at ss_cold; doc/failures.md has the cause
-and the attempts to mend it.
+The datasheet (doc/datasheet.md) and its curves (doc/plots/, more of them there) are
+generated from the run folders of this CI run by `make datasheet` and `make plots`.
+
+TEST_OUT overshoots after a select, to 1.44 V at tt after the VBG select (testmode
+record), above the 1.3 V top of the pad's range for about 2 us, before it settles within
+0.5 mV in at most 8.3 us. No row bounds it; the datasheet gives the peak and the
+waits, and doc/failures.md the note.
 
 ## Drawn core
 
@@ -168,19 +201,75 @@ upwards with temperature. The tc bench does not include them.
 
 The layout plot is rendered in batch by the same script (`make layout-plot`).
 
+## Model
+
+model/fieref_model.sv is a real-number SystemVerilog model of VBG, Vbe1 and the test path,
+written as its equations: one cluster's Vbe(I, T) as the Gummel law with an emission
+coefficient that moves with temperature; dVbe = NF(T) VT ln(N2/N1) with N1 and N2 from the
+count list and NF(T) from the pair; the branch current solved as I = dVbe / R2(T) from one
+rppd unit's R(T) and the unit counts; the amplifier's offset Vos(T) times the offset gain
+1/(beta_B - beta_A), computed from the counts; VBG = (1 + R1/R3) Vbe1 + (R1/R2) dVbe +
+G Vos; VDDA and its ripple through a first-order supply path; power-down; and the test path
+as gain and offset, driving TEST_OUT only in test mode. Its defaults are the fits at tt.
+
+The command bench `model` (scripts/model_bench.tcl, `make model` at tt) fits these
+parameters at its corner from block simulations whose devices it takes from the netlist:
+one 16-instance cluster and the Q1/Q2 pair over 2 to 12 uA and -40 to 105 C, one rppd unit,
+an open-loop DC sweep of bgr_amp with the core's input pair, an AC run of the bandgap
+blocks, and a DC sweep of tmux and tbuf. It then runs the model in Icarus over the tc
+grid (12 temperatures) and the whole macro on transistors over the same grid in one
+ngspice session (benches/tc.sp, logic outputs held). No figure of the whole-macro run
+enters the model. In the CI run above, on the schematic:
+
+| corner | err_mv, mV (limit 2) | model's TC, ppm/C (limit 75) | tc bench's TC at 3.0 V, for comparison | dVbe against the pair, mV (limit 0.2) |
+|---|---|---|---|---|
+| tt | 0.038 | 8.84 | 8.46 | 0.0045 |
+| ss_cold | 0.049 | 16.05 | 16.00 | 0.0060 |
+| ff_hot | 0.037 | 15.79 | 15.69 | 0.0039 |
+
+The planted fault model_cluster drops one Q2 cluster from the schematic (7:1): the block
+fits carry it into the model, err_mv stays met because both sides move, and the model's
+own TC row fails at every corner: 98.2, 79.6, 109.4 ppm/C at tt, ss_cold and ff_hot in the CI run
+(err_mv 0.041 to 0.056 mV). The margin at ss_cold is small: the fault is caught there by
+4.6 ppm/C.
+The logic bench wraps the RTL and the model's test path: a correct key and select bring
+the selected node to TEST_OUT within the datasheet's pass window after the tester's wait,
+and anything else leaves the pad path off.
+
+## Test logic and its stock flow
+
+rtl/fieref_test.sv goes through the stock OpenROAD flow for ihp-sg13g2 with
+sg13g2_stdcell ($FLOW_HOME) by one script, scripts/flow.tcl (`make flow`), with the
+configuration and SDC in flow/: TCK at 10 MHz, the tester pins launched on falling TCK,
+the outputs due 20 ns before the next rising TCK for the level shifters, CORNERS = slow
+fast, a 5 % derate, and the kit traps of the flow (clock-tree fanout 8, track pitches, no
+decap fill). The script then times the routed design at the slow and fast corners, each
+with only its own Liberty and the flow's extraction. In the CI run:
+0 router violations, worst setup slack 18.98 ns and worst hold slack 0.132 ns
+over the two corners (5 % derate); flow and timing took 45 s.
+Everything the flow writes stays in build/flow; its GDS and ODB are not committed, and
+the flow's own `make lvs` is not used.
+
 ## Use
 
 ```
 make          # netlists from the schematics, the logic, the core's GDS, then the typical top bench
 make gds      # build/gds/bgr_core.gds from layout/bgr_core.py and the count list
-make test     # CI's check: measurement, logic and rule tests, the core's own rule check, then signoff on each configuration
+make test     # CI's check: unit tests, the logic bench, the core's own rule check, then signoff on each configuration
+make model    # the model bench at tt: block fits, the model in Icarus, the macro on transistors
+make flow     # the test logic through the stock OpenROAD flow, timed at the slow and fast corners
 make rules    # LU.b and the wide-line spacing measured on build/gds/bgr_core.gds
+make datasheet  # doc/datasheet.md from doc/datasheet.md.in and the run folders of build/signoff
+make plots    # doc/plots from the same run folders (needs gnuplot; outside CI)
 make mismatch # 200 fixed-seed samples at tt, split by group (outside CI)
 make crossings CORES=6  # each block's shortest bench at the crossing corners (outside CI)
 ```
 
 `make test` needs the tools installed on this machine: ngspice, xschem, Icarus Verilog,
-tclsh, a Python with the klayout module (PYTHON_EXE) and the IHP SG13G2 kit in $PDK_ROOT. It also needs `signoff`, the sign-off command,
+tclsh with tcllib, a Python with the klayout module (PYTHON_EXE), Yosys, OpenROAD with
+OpenSTA and the OpenROAD flow scripts ($FLOW_HOME), GNU time, and the IHP SG13G2 kit in
+$PDK_ROOT; .ci/run installs the Debian packages among them and checks the rest. It also
+needs `signoff`, the sign-off command,
 which is not part of this project. It runs the benches at every corner and holds each
 figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending,
