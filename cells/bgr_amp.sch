@@ -109,7 +109,7 @@ C {lab_pin.sym} 780 900 0 0 {name=l230 lab=GR}
 C {lab_pin.sym} 820 870 0 1 {name=l231 lab=VDDA}
 C {lab_pin.sym} 820 930 0 1 {name=l232 lab=D1}
 C {lab_pin.sym} 820 900 0 1 {name=l233 lab=VSSA}
-T {clamp: sources into D1 only when D1 falls to about GM} 860 890 0 0 0.2 0.2 {}
+T {clamp: sources into D1 only when D1 falls to GM; 40 um keeps D1 within 20 mV of GM against the whole tail} 860 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MNPDG l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l240 lab=PDH}
 C {lab_pin.sym} 1220 870 0 1 {name=l241 lab=GR}

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design against the specification. Findings 1 to 10 are
 those of the design review of the plan; R2.1 and R2.2 come from a second reading of it.
-Findings 11 to 15 come from the review of the drawn core, the model and CI time. M1 to M6 come from the review of the first cut
-on the schematic.
+Findings 11 to 15 come from the review of the drawn core, the model and CI time. M1 to M6
+come from the review of the first cut on the schematic.
 Each fix was taken into the plan and then into the circuit. The last column names the
 bench or run that covers the fix. Benches in it run at every corner in CI unless the
 column says otherwise.

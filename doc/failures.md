@@ -192,7 +192,7 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
      GR, two diodes above VSSA fed by one bias unit from PB: MR2 (20/2 um) on MR1, a
      replica of MN6 at about a tenth of its current density. MCL conducts only while D1
      falls to about MR1's gate voltage, so through the start-up D1 waits near MN6's
-     threshold (about 0.65 V instead of 0.17 V at ss_cold) and MN6 sinks the overshoot at
+     threshold (0.70 to 0.75 V instead of 0.17 V at ss_cold on the 10 us ramp, final sizes) and MN6 sinks the overshoot at
      once; at the operating point MCL is off. A first cut with MCL 1/2 um and MR1
      128/16 um lifted D1 too late (ramp peak 1.397 V at ss_cold: MR1's gate charged
      slowly). MR1 32/4 um with MCL 10/2 um gave 1.264 V on the ramp but 1.319 V on PD
