@@ -51,8 +51,8 @@ design failures met so far, and doc/crossings.md the runs at the crossing corner
 
 ## Results
 
-CI (`.ci/run`, which calls `make test`) ran on a clean clone of commit 0ffdef8 on
-2026-12-25 in 11.0 minutes of wall time on 8 cores, and exited 0; only README.md, doc/datasheet.md and doc/plots (generated from this run's folders) and scripts/plots.tcl (its plots the same to the byte) changed after that commit. Its last lines
+CI (`.ci/run`, which calls `make test`) ran on a clean clone of commit 69aabbb on
+2026-12-25 in 10.3 minutes of wall time on 8 cores, and exited 0; only README.md, doc/datasheet.md and doc/plots (generated from this run's folders) changed after that commit. Its last lines
 were SIGNOFF PASS for bgr_core and SIGNOFF PASS for fieref, with the planted faults caught
 4 of 4: the start-up slip (no_pc_kick, at pd_release), the key check (key_check, at the
 logic bench), the layout slip (cluster_on_va, at LVS) and the model slip (model_cluster, one
@@ -246,7 +246,7 @@ fast, a 5 % derate, and the kit traps of the flow (clock-tree fanout 8, track pi
 decap fill). The script then times the routed design at the slow and fast corners, each
 with only its own Liberty and the flow's extraction. In the CI run:
 0 router violations, worst setup slack 18.98 ns and worst hold slack 0.132 ns
-over the two corners (5 % derate); flow and timing took 45 s.
+over the two corners (5 % derate); flow and timing took 43 s.
 Everything the flow writes stays in build/flow; its GDS and ODB are not committed, and
 the flow's own `make lvs` is not used.
 
