@@ -9,7 +9,7 @@ rddd vddd_s vddd 1
 .include benches/inc/mission_pins.inc
 .include benches/inc/dut.inc
 .include benches/inc/logic_held.inc
-.save v(vbg) v(xdut.va) @n.xdut.xamp.xmpoc.nsg13_hv_pmos[ids] @n.xdut.xamp.xmn6.nsg13_hv_nmos[ids]
+.save v(vbg) v(xdut.va) v.xdut.vsource#branch v.xdut.vstage#branch
 
 .control
 foreach temperature -40 -25 -10 5 20 27 35 50 65 80 95 105
@@ -36,8 +36,8 @@ foreach temperature -40 -25 -10 5 20 27 35 50 65 80 95 105
   end
   meas tran m_vbg avg v(vbg) from=120u to=150u
   meas tran m_vbe avg v(xdut.va) from=120u to=150u
-  meas tran m_src avg @n.xdut.xamp.xmpoc.nsg13_hv_pmos[ids] from=120u to=150u
-  meas tran m_i2 avg @n.xdut.xamp.xmn6.nsg13_hv_nmos[ids] from=120u to=150u
+  meas tran m_src avg v.xdut.vsource#branch from=120u to=150u
+  meas tran m_i2 avg v.xdut.vstage#branch from=120u to=150u
   let src_load = m_src/(m_src - m_i2)
   let i2_ua = 1e6*m_i2
   echo "point $temperature"

@@ -10,6 +10,7 @@ C {iopin.sym} -600 -400 0 0 {name=p1 lab=D1}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=D2}
 C {iopin.sym} -600 -320 0 0 {name=p3 lab=TAIL}
 C {iopin.sym} -600 -280 0 0 {name=p4 lab=VBG}
+C {iopin.sym} -400 -280 0 0 {name=p12 lab=SRC}
 C {iopin.sym} -600 -240 0 0 {name=p5 lab=PB}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=PC}
 C {iopin.sym} -600 -160 0 0 {name=p7 lab=NB}
@@ -57,9 +58,9 @@ T {output source: 17 units, 1.4 x the core load} 860 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPOC l=1u w=68u ng=17 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l36 lab=PC}
 C {lab_pin.sym} 820 -30 0 1 {name=l37 lab=OA}
-C {lab_pin.sym} 820 30 0 1 {name=l38 lab=VBG}
+C {lab_pin.sym} 820 30 0 1 {name=l38 lab=SRC}
 C {lab_pin.sym} 820 0 0 1 {name=l39 lab=VDDA}
-T {cascode} 860 -10 0 0 0.2 0.2 {}
+T {cascode; its drain is a port of its own, joined to VBG in the top level through a current probe} 860 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RZ w=2e-6 l=154e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l40 lab=VBG}
 C {lab_pin.sym} 1200 30 0 0 {name=l41 lab=CZ}

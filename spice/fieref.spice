@@ -14,9 +14,15 @@ xls_selb selb_d selb selb_b VDDD VDDA VSSA ls_up
 
 * BANDGAP
 xcore VBG va vb tail d1 d2 VSSA bgr_core
-xamp d1 d2 tail VBG pb pc nb pdh pdl VDDA VSSA bgr_amp
+xamp d1 d2 tail vbg_stage vbg_source pb pc nb pdh pdl VDDA VSSA bgr_amp
 xbias pb pc nb pbt kick tenh pdh pdl VDDA VSSA bgr_bias
 xstart VBG kick va pdl VDDA VSSA bgr_start
+
+* CURRENT PROBES
+* The output source's drain and the second stage reach VBG through 0 V sources, so that
+* benches read both currents at the top level whether bgr_amp is a schematic or drawn.
+vsource vbg_source VBG 0
+vstage VBG vbg_stage 0
 
 * TEST PATH
 xmux VBG va muxo sela selb tenh VDDA VSSA tmux
@@ -25,7 +31,6 @@ xbuf muxo TEST_OUT pbt tenh tenl VDDA VSSA tbuf
 * WIRE LOADS
 cw_vbg VBG VSSA 60f
 cw_va va VSSA 30f
-cw_vb vb VSSA 20f
 cw_tail tail VSSA 20f
 cw_d1 d1 VSSA 15f
 cw_d2 d2 VSSA 15f

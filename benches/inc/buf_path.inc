@@ -19,7 +19,7 @@ xls_selb selb_d selb selb_b vddd vdda 0 ls_up
 
 * BANDGAP, AS IN THE TOP
 xcore vbg va vb tail d1 d2 0 bgr_core
-xamp d1 d2 tail vbg pb pc nb pdh pdl vdda 0 bgr_amp
+xamp d1 d2 tail vbg vbg pb pc nb pdh pdl vdda 0 bgr_amp
 xbias pb pc nb pbt kick tenh pdh pdl vdda 0 bgr_bias
 xstart vbg kick va pdl vdda 0 bgr_start
 
@@ -30,7 +30,6 @@ xbuf muxo test_out pbt tenh tenl vdda 0 tbuf
 * WIRE LOADS, AS IN THE TOP
 cw_vbg vbg 0 60f
 cw_va va 0 30f
-cw_vb vb 0 20f
 cw_tail tail 0 20f
 cw_d1 d1 0 15f
 cw_d2 d2 0 15f

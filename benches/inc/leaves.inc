@@ -3,7 +3,7 @@
 vdda vdda_s 0 dc {vdd}
 rdda vdda_s vdda 0.5
 xcore vbg va vb tail d1 d2 0 bgr_core
-xamp d1 d2 tail vbga pb pc nb 0 vdda vdda 0 bgr_amp
+xamp d1 d2 tail vbga vbga pb pc nb 0 vdda vdda 0 bgr_amp
 xbias pb pc nb pbt kick 0 0 vdda vdda 0 bgr_bias
 xmux vbg va muxo 0 0 0 vdda 0 tmux
 xbuf muxo test_out pbt 0 vdda vdda 0 tbuf
@@ -12,7 +12,6 @@ cout test_out 0 30p
 rout test_out 0 100k
 cw_vbg vbg 0 60f
 cw_va va 0 30f
-cw_vb vb 0 20f
 cw_tail tail 0 20f
 cw_d1 d1 0 15f
 cw_d2 d2 0 15f
