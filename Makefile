@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bgr_core bgr_amp bgr_bias bgr_start ls_up tmux tbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic gds layout-plot top model test rules unit signoff plots datasheet mismatch crossings flow clean
+.PHONY: all netlists logic gds pex layout-plot top model test rules unit signoff plots datasheet mismatch crossings flow clean
 
 all: netlists logic top
 
@@ -32,6 +32,15 @@ build/gds/bgr_core.gds: layout/bgr_core.py cells/bgr_core.counts
 	$(PYTHON_EXE) layout/bgr_core.py >build/gds/bgr_core.log
 	@cat build/gds/bgr_core.log
 
+# The core's extraction for simulation: Magic's netlist through signoff, less the dummies
+# whose every terminal sits on one net (the layout's report gives how many it drew).
+pex: build/pex/bgr_core.spice
+
+build/pex/bgr_core.spice: build/gds/bgr_core.gds build/netlist/bgr_core.spice scripts/dummies.tcl
+	@mkdir -p build/pex
+	signoff extract signoff/bgr_core.toml bgr_core
+	tclsh scripts/dummies.tcl build/extracted/bgr_core.spice $@ build/gds/bgr_core.log
+
 layout-plot: doc/plots/bgr_core_layout.png
 
 doc/plots/bgr_core_layout.png: build/gds/bgr_core.gds
@@ -48,7 +57,7 @@ model: netlists logic
 # CHECKS
 # The measurement and logic tests first, then the own rule check of the drawn core, then
 # signoff whole on every configuration.
-test: netlists logic gds unit rules signoff
+test: netlists logic gds pex unit rules signoff
 
 unit:
 	@mkdir -p build
@@ -59,6 +68,7 @@ unit:
 	tclsh tests/datasheet_test.tcl
 	tclsh tests/logic_test.tcl
 	tclsh tests/rules_test.tcl
+	tclsh tests/dummies_test.tcl
 	tclsh tests/flow_test.tcl
 	tclsh scripts/logic_bench.tcl
 

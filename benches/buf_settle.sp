@@ -1,4 +1,5 @@
-* fieref test buffer path settled from a VDDA ramp, for the buffer loop's operating point
+* fieref test buffer path settled from a VDDA ramp, for the buffer loop's operating point,
+* and the buffer's settled error
 .include benches/inc/buf_path.inc
 
 * SUPPLIES
@@ -11,7 +12,12 @@ rddd vddd_s vddd 0.5
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.2u 150u 149u
+tran 0.2u 150u 140u
 wrdata settled.dat all
+* the buffer's settled error
+let diff = v(test_out) - v(vbg)
+meas tran m_diff_settled avg diff from=140u to=150u
+let err_dc_mv = 1000 * abs(m_diff_settled)
+print err_dc_mv
 .endc
 .end

@@ -1,7 +1,10 @@
 * fieref loop: bandgap loop gain by Tian's probe, cut at the amplifier output
 * Tian's probe takes two AC analyses, and the co-simulated logic allows one per session,
-* so the leaves are wired as in the top level with the logic's outputs low.
+* so the leaves are wired as in the top level with the logic's outputs low. The operating
+* point starts from the node sets of loop_settle.sp, which has the same wiring.
 .include benches/inc/leaves.inc
+vdda vdda_s 0 dc {vdd}
+rdda vdda_s vdda 0.5
 * the sparse solver with the settings of the noise bench: KLU lost these operating points
 .option sparse pivrel=1e-5 rshunt=1e15
 xstart vbg kick va vdda vdda 0 bgr_start
@@ -14,11 +17,13 @@ ii 0 vbg dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+op
+let vbg_op_v = v(vbg)
+print vbg_op_v
 ac dec 20 1 1g
-let vbg_op_v = @n.xamp.xmn6.nsg13_hv_nmos[vds]
 * offset gain 1/(beta_B - beta_A), from the core's divider at 1 Hz
 let one_over_beta = 1/real(vb[0]/vbg[0] - va[0]/vbg[0])
-print vbg_op_v one_over_beta
+print one_over_beta
 wrdata tian1.dat vbg vi#branch
 alter @vi[acmag]=0
 alter @ii[acmag]=1

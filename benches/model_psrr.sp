@@ -1,5 +1,5 @@
 * fieref model block: VDDA ripple to VBG through the bandgap blocks, test path off
-* node sets from the model at the corner's temperature
+* node sets from the blocks settled at the corner (model_settle.sp)
 .include model_psrr_points.inc
 
 * SUPPLIES AND CONTROLS, mission mode
@@ -23,10 +23,10 @@ cvbg vbg 0 2p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-ac dec 10 10 100meg
-* operating point from the second stage, whose drain is VBG
-let vbg_op_v = @n.xamp.xmn6.nsg13_hv_nmos[vds]
+op
+let vbg_op_v = v(vbg)
 print vbg_op_v
+ac dec 10 10 100meg
 wrdata model_psrr.dat v(vbg)
 .endc
 .end

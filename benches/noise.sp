@@ -3,6 +3,7 @@
 .include benches/inc/supplies_dc.inc
 .include benches/inc/mission_pins.inc
 .include benches/inc/dut.inc
+.include benches/inc/logic_held.inc
 * The sparse solver, since KLU gives no .noise results. With its default pivot threshold it
 * found no operating point of the unit-by-unit resistor string within minutes; the rppd
 * units' thermal nodes, which carry nothing with self-heating off, get a 1e15 Ohm shunt
@@ -10,6 +11,10 @@
 .option sparse pivrel=1e-5 rshunt=1e15
 
 .control
+* operating point at VBG's node, then the noise
+op
+let vbg_op_v = v(vbg)
+print vbg_op_v
 * a summary at every point gives each device's share, for the largest contributors
 noise v(vbg) vdda dec 20 10 10meg 1
 setplot noise1
@@ -21,10 +26,8 @@ let f_1k = real(frequency[40])
 let f_10k = real(frequency[60])
 let m_1k = onoise_spectrum[40]
 let m_10k = onoise_spectrum[60]
-let vbg_op_v = @n.xdut.xamp.xmn6.nsg13_hv_nmos[vds]
-print vbg_op_v
 * a macro parked at zero would be quiet: print nothing then
-if vbg_op_v > 1.0 & abs(f_10k/10k - 1) < 1e-6 & abs(f_1k/1k - 1) < 1e-6
+if op1.vbg_op_v > 1.0 & abs(f_10k/10k - 1) < 1e-6 & abs(f_1k/1k - 1) < 1e-6
   let vn_10k_nv = 1e9*m_10k
   let vn_1k_nv = 1e9*m_1k
   print vn_10k_nv vn_1k_nv

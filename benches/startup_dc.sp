@@ -1,5 +1,7 @@
 * fieref startup_dc: VBG forced from 1.3 V down to 0; injector current and the net drive into VBG
 .include benches/inc/leaves.inc
+vdda vdda_s 0 dc {vdd}
+rdda vdda_s vdda 0.5
 vamp vbga vbg dc 0
 xstart vbg kick inj vdda vdda 0 bgr_start
 vinj inj inj_m dc 0

@@ -797,6 +797,10 @@ def main():
     print(f"hbt_tie_distance_um = {worst:.2f}")
     print(f"width_um = {width:.2f}")
     print(f"height_um = {height:.2f}")
+    # dummies as drawn, every terminal on one net: the extraction step drops exactly these
+    print(f"dummy_npn13g2 = {sum(cluster_of(r, c) is None for r in range(side) for c in range(side))}")
+    print(f"dummy_rppd = {sum(line.count('dummy') for line in grid)}")
+    print(f"dummy_sg13_hv_pmos = {order.count('dummy')}")
     for name in RESISTORS:
         print(f"strap_{name}_ohm = {drawing.straps.get(f'strap_{name}_ohm', 0.0):.3f}")
     share = drawing.straps["strap_r2_ohm"] / r2_ohm * 100

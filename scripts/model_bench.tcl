@@ -168,15 +168,15 @@ proc amp_offset {model fits counts temperatures} {
 }
 
 # SUPPLY REJECTION
-# An AC run of the bandgap blocks at the corner's temperature, from node sets at the model's
-# operating point
+# An AC run of the bandgap blocks at the corner's temperature. Its operating point and the
+# test path's start from the node sets of the same blocks settled from a VDDA ramp: the
+# extracted core's resistor units defeat a plain operating point.
 proc supply_rejection {model temperature} {
-    set point [dict get $model points $temperature]
-    set vbg [dict get $point vbg]
-    set va [dict get $point vbe1]
-    set vc [expr {$va - [dict get $point dvbe]}]
+    set vbg [dict get $model points $temperature vbg]
+    file delete [measure::run_file settled.dat]
+    session::run [block_deck model_settle benches/model_settle.sp]
     session::spit [measure::run_file model_psrr_points.inc] \
-        [format ".nodeset v(vbg)=%.6f v(va)=%.6f v(vb)=%.6f v(xcore.vc)=%.6f\n" $vbg $va $va $vc]
+        [session::settled_nodeset [measure::run_file settled.dat]]\n
     file delete [measure::run_file model_psrr.dat]
     set log [session::run [block_deck model_psrr benches/model_psrr.sp]]
     set operating [session::figure $log vbg_op_v]
@@ -206,10 +206,14 @@ proc supply_rejection {model temperature} {
 }
 
 # TEST PATH
-# DC sweeps of the selected input with the bandgap blocks biasing the buffer; returns the
-# line through both selections
+# DC sweeps of the selected input with the bandgap blocks biasing the buffer, from the node
+# sets of the same blocks settled; returns the line through both selections
 proc test_path {} {
-    file delete [measure::run_file model_test_vbg.dat] [measure::run_file model_test_vbe.dat]
+    file delete [measure::run_file model_test_vbg.dat] [measure::run_file model_test_vbe.dat] \
+        [measure::run_file settled.dat]
+    session::run [block_deck model_test_settle benches/model_test_settle.sp]
+    session::spit [measure::run_file model_test_points.inc] \
+        [session::settled_nodeset [measure::run_file settled.dat]]\n
     session::run [block_deck model_test benches/model_test.sp]
     set inputs {}
     set outputs {}

@@ -1,5 +1,7 @@
 # Fits of the real-number model to block simulations; temperatures in C, T0 = 27 C.
 
+source [file join [file dirname [info script]] dummies.tcl]
+
 namespace eval modelfit {
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
@@ -17,7 +19,9 @@ proc modelfit::thermal_voltage {temperature} {
 # BLOCKS FROM THE NETLIST
 
 # The devices of bgr_core that the block decks simulate, taken from the netlist that the
-# bench simulates: Q1's and Q2's instances, the first unit of R2, and the input pair.
+# bench simulates, schematic or extraction, by what they connect to: Q1's instances
+# (collector and base on VA), Q2's (on VC), the unit of R2 at VC, and the input pair's
+# fingers (gates on VA and VB). An extraction renumbers its devices, so names can't serve.
 proc modelfit::core_devices {text} {
     if {![regexp -nocase -line {^\.subckt\s+bgr_core\s.*$} $text header]} {
         error "the netlist has no bgr_core subcircuit"
@@ -27,22 +31,38 @@ proc modelfit::core_devices {text} {
     if {!$end} {
         error "bgr_core has no .ends"
     }
-    set body [string range $text $start [lindex $span 0]]
+    set body [string range $text $start [expr {[lindex $span 0] - 1}]]
     set devices [dict create q1 {} q2 {} unit {} mp1 {} mp2 {}]
-    foreach line [split $body \n] {
+    foreach line [lrange [dummies::lines $body] 1 end] {
         set line [string trim $line]
-        if {[regexp -nocase {^xq1\[} $line]} {
-            dict lappend devices q1 $line
-        } elseif {[regexp -nocase {^xq2\[} $line]} {
-            dict lappend devices q2 $line
-        } elseif {[regexp -nocase {^xr2_1\s} $line]} {
-            dict lappend devices unit $line
-        } elseif {[regexp -nocase {^xmp1\s} $line]} {
-            dict lappend devices mp1 $line
-        } elseif {[regexp -nocase {^xmp2\s} $line]} {
-            dict lappend devices mp2 $line
-        } elseif {[regexp {^\+} $line]} {
-            error "bgr_core has a continued line, which the block decks do not take: $line"
+        if {![string match -nocase x* $line]} {
+            continue
+        }
+        lassign [dummies::terminals $line] model nets
+        set nets [string toupper $nets]
+        switch -- $model {
+            npn13g2 {
+                if {$nets eq {VA VA VSSA VSSA}} {
+                    dict lappend devices q1 $line
+                } elseif {$nets eq {VC VC VSSA VSSA}} {
+                    dict lappend devices q2 $line
+                } else {
+                    error "an npn13G2 connects $nets, neither Q1 (VA) nor Q2 (VC): [lindex $line 0]"
+                }
+            }
+            rppd {
+                if {"VC" in [lrange $nets 0 1]} {
+                    # one unit of R2, its ends renamed to the block deck's
+                    set words [regexp -all -inline {\S+} $line]
+                    dict lappend devices unit [join [lreplace $words 1 2 VB r2_1] " "]
+                }
+            }
+            sg13_hv_pmos {
+                switch -- [lindex $nets 1] {
+                    VA {dict lappend devices mp1 $line}
+                    VB {dict lappend devices mp2 $line}
+                }
+            }
         }
     }
     dict for {name lines} $devices {
@@ -50,17 +70,11 @@ proc modelfit::core_devices {text} {
             error "bgr_core has no [string toupper $name] device"
         }
     }
-    foreach name {unit mp1 mp2} {
-        if {[llength [dict get $devices $name]] != 1} {
-            error "bgr_core has [llength [dict get $devices $name]] [string toupper $name] lines"
-        }
+    if {[llength [dict get $devices unit]] != 1} {
+        error "bgr_core has [llength [dict get $devices unit]] rppd units at VC, not one"
     }
-    foreach {name nodes} {q1 {VA VA VSSA VSSA} q2 {VC VC VSSA VSSA} unit {VB r2_1 VSSA}} {
-        foreach line [dict get $devices $name] {
-            if {[string toupper [lrange $line 1 [llength $nodes]]] ne [string toupper $nodes]} {
-                error "[lindex $line 0] connects [lrange $line 1 [llength $nodes]], not $nodes"
-            }
-        }
+    if {[llength [dict get $devices mp1]] != [llength [dict get $devices mp2]]} {
+        error "the input pair has [llength [dict get $devices mp1]] MP1 and [llength [dict get $devices mp2]] MP2 lines"
     }
     return $devices
 }
@@ -72,9 +86,8 @@ proc modelfit::blocks_include {devices} {
     append text ".subckt model_pair VA VC VSSA\n" [join [concat [dict get $devices q1] [dict get $devices q2]] \n] \
         "\n.ends model_pair\n"
     append text ".subckt model_unit VB r2_1 VSSA\n" [lindex [dict get $devices unit] 0] "\n.ends model_unit\n"
-    append text ".subckt model_input VA VB TAIL D1 D2\n" [lindex [dict get $devices mp1] 0] \n \
-        [lindex [dict get $devices mp2] 0] \
-        "\n.ends model_input\n"
+    append text ".subckt model_input VA VB TAIL D1 D2\n" [join [concat [dict get $devices mp1] \
+        [dict get $devices mp2]] \n] "\n.ends model_input\n"
 }
 
 # RPPD UNIT

@@ -1,11 +1,12 @@
 # Small-signal bench at the macro's DC operating point.
 # Usage: tclsh scripts/op_bench.tcl SETTLE_DECK DECK FIGURE... [-pm POST_PM_ARGS...]
+# Each figure is read from the bench's log, or else from the settling session's.
 #
-# The DC solver alone may park the bandgap or fail (the HBTs' self-heating nodes stall at
-# zero current). Then a session settles the circuit from a VDDA ramp and writes every node
-# at the end, and the bench runs again with those values as node sets. Node sets are not
-# the first try: with the resistor string in units, the units' internal nodes take none,
-# and the solver then took minutes. The co-simulated logic allows one analysis per session.
+# With the drawn core extracted, the DC solver alone finds no operating point: the rppd
+# units' internal nodes defeat Newton, gmin and source stepping, and ngspice's transient
+# operating point then takes minutes. So a session first settles the circuit from a VDDA
+# ramp and writes every node at the end, and the bench runs with those values as node
+# sets. A bandgap that the bench's own operating point parks fails the bench.
 
 source [file join [file dirname [info script]] session.tcl]
 source [file join [file dirname [info script]] measure.tcl]
@@ -29,18 +30,22 @@ measure::post {
     }
     set names [lassign $args settle_deck deck]
 
-    # plain DC operating point first; a parked or failed one retries from a settled
-    # transient's node sets
+    # settled transient first, then the bench from its node sets
+    file delete [measure::run_file settled.dat]
+    set settle_log [session::run [session::deck settle $settle_deck]]
+    set nodeset [session::settled_nodeset [measure::run_file settled.dat]]
     set name [file rootname [file tail $deck]]
-    if {[catch {session::run [session::deck $name $deck]} log] || ![operating $log]} {
-        file delete [measure::run_file settled.dat]
-        session::run [session::deck settle $settle_deck]
-        set nodeset [session::settled_nodeset [measure::run_file settled.dat]]
-        set log [session::run [session::deck $name $deck "" $nodeset]]
+    set log [session::run [session::deck $name $deck "" $nodeset]]
+    if {![operating $log]} {
+        error "$name: the bandgap is not at its operating point (vbg_op_v outside 1.0 to 1.4 V or not printed)"
     }
     set figures [dict create]
+    # each figure from the bench, or else from the settled transient
     foreach figure $names {
-        dict set figures $figure [session::figure $log $figure]
+        if {[catch {session::figure $log $figure} value]} {
+            set value [session::figure $settle_log $figure]
+        }
+        dict set figures $figure $value
     }
 
     if {[llength $pm]} {

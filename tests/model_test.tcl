@@ -178,8 +178,35 @@ section "netlist" {
     report "netlist: one unit of R2" [expr {[regexp -all -line {^XR2_} $include] == 1}]
     fails "netlist: no bgr_core" {modelfit::core_devices ".subckt bgr_amp a b\n.ends\n"} "*no bgr_core*"
     fails "netlist: Q1 on the wrong node" {modelfit::core_devices [core_netlist VB]} "*connects VB VB VSSA VSSA*"
-    fails "netlist: no R2" {modelfit::core_devices [core_netlist VA "XR9_1 VB r2_1 VSSA rppd"]} "*no UNIT*"
-    fails "netlist: continued line" {modelfit::core_devices [core_netlist VA "XR2_1 VB r2_1 VSSA rppd" "+ w=2e-6"]} "*continued line*"
+    fails "netlist: no unit of R2 at VC" {modelfit::core_devices [regsub -line {^XR2_2 .*$} [core_netlist] ""]} "*no UNIT*"
+    set devices [modelfit::core_devices [core_netlist VA "XR2_1 VB r2_1 VSSA rppd" "+ w=2e-6"]]
+    report "netlist: continued line joined" [expr {[llength [dict get $devices q2]] == 32}]
+    fails "netlist: two units at VC" {modelfit::core_devices [core_netlist VA "XR2_1 VB VC VSSA rppd w=2e-6"]} "*2 rppd units at VC*"
+    fails "netlist: half a pair" {modelfit::core_devices [core_netlist VA "XR2_1 VB r2_1 VSSA rppd w=2e-6" \
+        "XMP1B D1 VA TAIL TAIL sg13_hv_pmos w=12u l=5u"]} "*2 MP1 and 1 MP2*"
+
+    # an extraction: devices renumbered, the pair in fingers, nets named by the extractor
+    set lines [list "* extracted" ".subckt bgr_core VBG VA VB TAIL D1 D2 VSSA"]
+    foreach finger {0 1} {
+        lappend lines "X1$finger D1 VA TAIL TAIL sg13_hv_pmos ad=4.08p pd=24.68u as=4.08p ps=24.68u w=12u l=5u"
+        lappend lines "X2$finger D2 VB TAIL TAIL sg13_hv_pmos ad=4.08p pd=24.68u as=4.08p ps=24.68u w=12u l=5u"
+    }
+    lappend lines "X30 net_7_2 vc VSSA rppd l=28u w=2u b=0" "X31 VB net_5 VSSA rppd l=28u w=2u b=0" \
+        "X32 net_5 net_7_2 VSSA rppd l=28u w=2u b=0" "X40 VA VA VSSA VSSA npn13g2 nx=1"
+    foreach index {1 2 3 4 5 6 7 8} {
+        lappend lines "X5$index vc vc VSSA VSSA npn13g2 nx=1"
+    }
+    lappend lines "Cw0 VA VSSA 1.5e-15" "Rfloat0 net_5 0 1e15" ".ends bgr_core"
+    set devices [modelfit::core_devices [join $lines \n]]
+    near "extraction: Q1" {llength [dict get $devices q1]} 1 0
+    near "extraction: Q2" {llength [dict get $devices q2]} 8 0
+    near "extraction: MP1 fingers" {llength [dict get $devices mp1]} 2 0
+    report "extraction: the unit at VC, renamed" [expr {[dict get $devices unit] eq [list "X30 VB r2_1 VSSA rppd l=28u w=2u b=0"]}] \
+        [dict get $devices unit]
+    set include [modelfit::blocks_include $devices]
+    report "extraction: the input block holds every finger" [expr {[regexp -all -line {^X[12][01] } $include] == 4}]
+    fails "extraction: a shorted dummy left in" {modelfit::core_devices [join [linsert $lines 2 "X60 VSSA VSSA VSSA VSSA npn13g2 nx=1"] \n]} \
+        "*connects VSSA VSSA VSSA VSSA*"
 }
 
 # RECORDS AND THE MODEL'S OUTPUT

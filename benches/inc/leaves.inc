@@ -1,7 +1,6 @@
 * the bandgap and test path wired as in the top level, test mode off and PD low;
-* the bench joins vbga (amplifier output) to vbg (core, start-up, mux and load)
-vdda vdda_s 0 dc {vdd}
-rdda vdda_s vdda 0.5
+* the bench joins vbga (amplifier output) to vbg (core, start-up, mux and load) and
+* drives VDDA
 xcore vbg va vb tail d1 d2 0 bgr_core
 xamp d1 d2 tail vbga vbga pb pc nb 0 vdda vdda 0 bgr_amp
 xbias pb pc nb pbt kick 0 0 vdda vdda 0 bgr_bias

@@ -1,0 +1,25 @@
+* fieref model block: the bandgap blocks settled from a VDDA ramp, for the node sets of the
+* supply-rejection and test-path blocks
+
+* SUPPLIES AND CONTROLS, mission mode
+vdda vdda_s 0 pwl(0 0 2u 0 12u {vdd})
+rdda vdda_s vdda 0.5
+vpdh pdh 0 0
+vpdl pdl vdda 0
+vtenh tenh 0 0
+
+* THE BANDGAP BLOCKS
+xcore vbg va vb tail d1 d2 0 bgr_core
+xamp d1 d2 tail vbg vbg pb pc nb pdh pdl vdda 0 bgr_amp
+xbias pb pc nb pbt kick tenh pdh pdl vdda 0 bgr_bias
+xstart vbg kick va pdl vdda 0 bgr_start
+cvbg vbg 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 0.2u 150u 149u
+wrdata settled.dat all
+.endc
+.end
