@@ -157,8 +157,9 @@ proc measure::post {script} {
 # its total (onoise_PREFIX.PATH.DEVICE) followed by its sources, whose names may hold
 # spaces ("nr1_body thermal noise"). Returns the output density of each group of devices
 # at the given frequency: units of a chain (xr3a_12) and instances of an array (xq2[7]) add
-# in power under one name (xcore.xr3a, xcore.xq2).
-proc measure::noise_groups {path frequency} {
+# in power under one name (xcore.xr3a, xcore.xq2), and so do instances that the optional
+# dict of aliases gives one group (an extraction's fingers of one transistor).
+proc measure::noise_groups {path frequency {aliases {}}} {
     if {![file isfile $path]} {
         error "no noise summary $path"
     }
@@ -210,7 +211,11 @@ proc measure::noise_groups {path frequency} {
         }
         dict set seen $instance 1
         set value [number $field "$path $name"]
-        set group [regsub {(_[0-9]+|\[[0-9]+\])$} $instance {}]
+        if {[dict exists $aliases $instance]} {
+            set group [dict get $aliases $instance]
+        } else {
+            set group [regsub {(_[0-9]+|\[[0-9]+\])$} $instance {}]
+        }
         if {![dict exists $groups $group]} {
             dict set groups $group 0.0
         }

@@ -1,5 +1,7 @@
 # Output noise at VBG, with the three largest contributors at 10 kHz by device group.
+source [file join [file dirname [info script]] session.tcl]
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] model_fit.tcl]
 
 measure::post {
     set text [exec tclsh [file join [file dirname [info script]] op_bench.tcl] \
@@ -11,7 +13,17 @@ measure::post {
         }
         dict set figures $name $value
     }
-    set groups [measure::noise_groups [measure::run_file noise_summary.txt] 1e4]
+    # an extraction numbers the core's devices: its pair fingers and HBTs are grouped by
+    # what they connect to
+    set aliases [dict create]
+    dict for {group lines} [modelfit::core_devices [session::slurp [session::env_path SIGNOFF_NETLIST]]] {
+        if {$group ne "unit"} {
+            foreach line $lines {
+                dict set aliases xdut.xcore.[string tolower [lindex $line 0]] xdut.xcore.$group
+            }
+        }
+    }
+    set groups [measure::noise_groups [measure::run_file noise_summary.txt] 1e4 $aliases]
     set rank 0
     foreach {group density} [measure::largest $groups 3] {
         incr rank

@@ -348,6 +348,10 @@ section "noise groups" {
     report "noise: largest first" [expr {[lindex $largest 0] eq "xdut.xcore.xr2" && [lindex $largest 2] eq "xdut.xamp.xmn3"}] $largest
     set other [measure::noise_groups [file join $cases noise_summary.txt] 1e3]
     report "noise: order follows the frequency" [expr {[lindex [measure::largest $other 1] 0] eq "xdut.xamp.xmn3"}] [measure::largest $other 1]
+    set aliased [measure::noise_groups [file join $cases noise_summary.txt] 1e4 \
+        [dict create xdut.xamp.xmn3 xdut.xamp.mirror xdut.xcore.xr2_2 xdut.xamp.mirror]]
+    near "noise: aliases add in power" {dict get $aliased xdut.xamp.mirror} [expr {hypot(2.0e-7, 4.0e-7)}] 1e-12
+    near "noise: the rest as before" {dict get $aliased xdut.xcore.xr2} 3.0e-7 1e-12
     fails "noise: no such frequency" {measure::noise_groups [file join $cases noise_summary.txt] 2e4} "*no point at*"
     fails "noise: garbled value" {measure::noise_groups [file join $cases noise_garbled.txt] 1e4} "*not a number*"
     fails "noise: missing file" {measure::noise_groups [file join $cases no_such.txt] 1e4} "*no noise summary*"
