@@ -267,3 +267,20 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   as the variable temperature.dat.
 - Fix: the file names are written model_cluster_{$temperature}.dat, which ngspice expands
   as intended.
+
+## Plain operating points on the extracted core
+
+- Seen: with bgr_core simulated from its extraction, the loop bench, whose leaves are wired
+  in the deck, took 6 minutes at tt: each of its operating points (one for VBG, one for
+  each of Tian's two AC runs) needed dynamic gmin stepping. The model's supply-rejection
+  block took 2 minutes and its test-path sweeps 3.2 minutes the same way, and the test
+  buffer's loop bench had not finished its 40 us transient with the sparse solver after
+  10 minutes.
+- Cause: the core's resistor string is 375 rppd units, whose internal nodes give Newton no
+  start, and the sparse solver that the small-signal decks need is slow on the extracted
+  netlist in a transient.
+- Fix: every small-signal deck and model block starts from the node sets of the same
+  circuit settled from a VDDA ramp (loop_settle.sp, model_settle.sp,
+  model_test_settle.sp, and the existing settle.sp and buf_settle.sp), and the buffer's
+  settled error is measured at the end of its settling transient, which runs with KLU. The
+  loop bench now takes 75 s at tt, the buffer loop 43 s and the model bench 3.8 minutes.
