@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bgr_core bgr_amp bgr_bias bgr_start ls_up tmux tbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic gds layout-plot top model test rules unit signoff plots datasheet mismatch crossings flow clean
+.PHONY: all netlists logic gds layout-plot top model test rules unit signoff plots datasheet mismatch straps crossings flow clean
 
 all: netlists logic top
 
@@ -77,6 +77,13 @@ signoff:
 # 200 fixed-seed samples of the top bench at tt on the schematic, split by group.
 mismatch: netlists logic
 	tclsh scripts/mismatch.tcl 200 4
+
+# STRAP WIRING, OUTSIDE CI
+# The tc bench at tt, ss_cold and ff_hot on the schematic, plain and with the layout script's
+# strap figures in series with each chain and with Q1's and Q2's emitters (3.9e-3/K), two
+# signoff runs at once; everything stays in build/straps.
+straps: netlists logic gds
+	tclsh scripts/straps.tcl 2
 
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of crossings/fieref.toml, once before

@@ -146,10 +146,12 @@ column says otherwise.
      - Capacitance-only extraction hides strap resistance in series with the resistors.
      - serious
      - R2's three units sit together at the centre of the string; VA and VB are sensed at
-       the cluster straps and at R2's top end; layout/bgr_core.py prints each branch's
-       strap resistance (R2: 6.8 Ohm, 0.062 % of R2; R1: 362 to 375 Ohm, mostly vias).
-     - A tc run outside CI with those resistances inserted, recorded in the README
-       (section Drawn core): VBG +1.6 to +4.5 mV, worst TC 24.3 ppm/C at ss_cold.
+       the cluster straps and at R2's top end; every joint between units is drawn alike,
+       and layout/bgr_core.py prints each branch's wiring with its joints, ends and Q1's
+       and Q2's lines as a fraction of its resistor: 0.068 to 0.072 %, 5.8 % apart (the
+       first drawing: R2 0.062 %, R1 0.40 %), and stops above 0.1 % or 10 % apart.
+     - make straps (outside CI): the tc bench with those resistances inserted, recorded in
+       the README (section Drawn core).
    * - 15
      - Every whole-macro temperature point was its own ngspice session; the drawn core
        adds hundreds of units and dummy HBTs to every bench.

@@ -18,7 +18,9 @@ EXTRACT_TECH = os.path.join(KIT, "libs.tech", "magic", "ihp-sg13g2-extract.tech"
 KEYS = ["unit_w", "unit_l", "r1a", "r1b", "r2", "r3a", "r3b", "cluster", "pair_w", "pair_l", "pair_fingers"]
 INTEGERS = ["r1a", "r1b", "r2", "r3a", "r3b", "cluster", "pair_fingers"]
 RESISTORS = ["r1a", "r1b", "r2", "r3a", "r3b"]
-BLOCK = {"r1a": 2, "r1b": 2, "r3a": 4, "r3b": 4}   # units side by side in the interleave
+SIDES = ["r1a", "r1b", "r3a", "r3b"]   # mirrored about the centre column; R2 stands in it
+# nets at the left and the right end of each chain (R2: top, bottom)
+ENDS = {"r1a": ("VA", "VBG"), "r1b": ("VB", "VBG"), "r2": ("VB", "VC"), "r3a": ("VA", "VSSA"), "r3b": ("VB", "VSSA")}
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
@@ -34,6 +36,16 @@ VIA = 0.19
 VIA_SPACE = 0.31   # V1.b1 and kin: arrays over 3 x 3
 VIA_ENCLOSURE = 0.06
 SPACE = 0.3  # between unrelated metal: above every wide-line rule below 10 um
+WIDE_SPACE = 0.6  # beside metal 10 um wide or more (M1.f, Mn.f)
+
+# RESISTOR STRING WIRING
+# Every joint between two units is one Metal1 landing, 4 x 5 Via1 cuts, Metal2 and the
+# same landing back down, so each branch carries the same wiring per unit.
+LANDING = 2.4      # landing height: five rows of cuts on the unit's 1.96 um of Metal1
+LANE_PITCH = 2.7   # Metal2 lanes over a unit's body
+GAP = 5.2          # between the contact bars of facing rows: two landings and their space
+EDGE = 1.0         # beyond the outer contact bars of the array
+PLATE_GAP = 1.0    # between a unit's two Metal1 plates, at its middle
 
 
 def read_counts(path):
@@ -61,9 +73,11 @@ def read_counts(path):
 
 
 def read_sheet_resistance(path, variant="(hrhc),(hrlc)"):
-    # Magic's extraction rules: milliohm per square and per cut, high-end corner
+    # Magic's extraction rules: milliohm per square and per cut, high-end corner for the
+    # wiring; rppd's sheet from the rules every variant shares ('pres', the typical 260)
     values = {}
     inside = False
+    shared = False
     with open(path) as handle:
         for line in handle:
             words = line.split()
@@ -71,7 +85,10 @@ def read_sheet_resistance(path, variant="(hrhc),(hrlc)"):
                 continue
             if words[0] == "variants":
                 inside = " ".join(words[1:]) == variant
+                shared = words[1:] == ["*"]
                 continue
+            if shared and words[0] == "resist" and words[1].startswith("pres/"):
+                values["rppd"] = float(words[2]) / 1000.0
             if not inside:
                 continue
             if words[0] == "resist" and words[1].startswith("(allm"):
@@ -79,10 +96,45 @@ def read_sheet_resistance(path, variant="(hrhc),(hrlc)"):
                 values[f"M{level}"] = float(words[2]) / 1000.0
             elif words[0] == "contact" and words[1].startswith("via") and words[1][3:].isdigit():
                 values[f"V{words[1][3:]}"] = float(words[2]) / 1000.0
-    for name in METALS + CUTS:
+    for name in METALS + CUTS + ["rppd"]:
         if name not in values:
             raise SystemExit(f"{path}: no {name} resistance in variant {variant}")
     return values
+
+
+def node_voltages(resistors, injections, ground):
+    # nodal analysis, Gaussian elimination: resistors (node, node, ohm), injections {node: A}
+    nodes = [node for node in dict.fromkeys(node for a, b, _ in resistors for node in (a, b)) if node != ground]
+    index = {node: number for number, node in enumerate(nodes)}
+    size = len(nodes)
+    matrix = [[0.0] * (size + 1) for _ in range(size)]
+    for a, b, ohm in resistors:
+        for p, q in ((a, b), (b, a)):
+            if p == ground:
+                continue
+            matrix[index[p]][index[p]] += 1.0 / ohm
+            if q != ground:
+                matrix[index[p]][index[q]] -= 1.0 / ohm
+    for node, amps in injections.items():
+        if node != ground:
+            matrix[index[node]][size] += amps
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        if abs(matrix[pivot][column]) < 1e-15:
+            raise SystemExit("a node of the wiring network floats")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for row in range(column + 1, size):
+            factor = matrix[row][column] / matrix[column][column]
+            if factor:
+                for k in range(column, size + 1):
+                    matrix[row][k] -= factor * matrix[column][k]
+    values = [0.0] * size
+    for row in range(size - 1, -1, -1):
+        rest = sum(matrix[row][k] * values[k] for k in range(row + 1, size))
+        values[row] = (matrix[row][size] - rest) / matrix[row][row]
+    result = {node: values[index[node]] for node in nodes}
+    result[ground] = 0.0
+    return result
 
 
 def snap(value):
@@ -117,6 +169,10 @@ class Drawing:
         left, bottom, right, top = self.box(layer, x1, y1, x2, y2)
         width, length = sorted((right - left, top - bottom))
         self.add(branches, self.sheet[layer] * length / width)
+
+    def run(self, branches, layer, length, width):
+        # metal in series with the branches, counted along the current's path
+        self.add(branches, self.sheet[layer] * abs(length) / width)
 
     def cuts(self, cut, x1, y1, x2, y2, branches=None):
         left, right = sorted((x1, x2))
@@ -177,199 +233,142 @@ class Drawing:
         return cell
 
 
-# COMMON-CENTROID ORDER OF THE RESISTOR UNITS
-def unit_sequence(counts, rows):
-    total = sum(counts[name] for name in RESISTORS)
-    centre = ["r2"] * counts["r2"]
-    odd = [name for name in RESISTORS if name != "r2" and counts[name] % 2]
-    for name in odd:
-        print(f"note: {name} has an odd count; its last unit sits beside R2 and its centroid is off by half a pitch")
-        centre.append(name)
-    columns = math.ceil(total / rows)
-    if (rows * columns - len(centre)) % 2:
-        columns += 1
-    slots = rows * columns
-    half = (slots - len(centre)) // 2
-    pairs = {name: counts[name] // 2 for name in RESISTORS if name != "r2"}
-    fill = half - sum(pairs.values())
-    # units in blocks, so neighbours of one resistor join on Metal1 without vias;
-    # the blocks of every resistor spread evenly over the half
-    blocks = []
-    for rank, name in enumerate(pairs):
-        size = BLOCK[name]
-        sizes = [size] * (pairs[name] // size) + ([pairs[name] % size] if pairs[name] % size else [])
-        for index, units in enumerate(sizes):
-            blocks.append(((index + 0.5) / len(sizes), rank, name, units))
-    order = []
-    for _, _, name, units in sorted(blocks):
-        order += [name] * units
-    sequence = ["dummy"] * fill + order
-    return sequence + centre + sequence[::-1], columns
+# COMMON-CENTROID PLAN OF THE RESISTOR UNITS
+# The units stand in columns as tall as the array. The centre column holds R2 in its
+# middle rows; every other resistor is mirrored about it. From the centre outward each half
+# holds the whole R1 columns (R1A and R1B alternating), two mixed columns with what is left
+# of R1 and R3 and the fillers, then the whole R3 columns (R3A and R3B alternating). A chain
+# runs up one column and down the next, so nearly every joint joins two units of one column.
+def column_plan(counts, rows):
+    n2 = counts["r2"]
+    if n2 > rows or n2 % 2 == 0:
+        raise SystemExit(f"R2's {n2} units do not stand centred in one column of {rows}")
+    full, part = {}, {}
+    for name in SIDES:
+        if counts[name] % 2:
+            raise SystemExit(f"{name} has an odd count: the plan mirrors each resistor about the centre column")
+        full[name], part[name] = divmod(counts[name] // 2, rows)
+    # R1A's and R3A's remainders stand at the bottom of their mixed column, R1B's and R3B's at the top
+    if part["r1a"] + part["r3b"] > rows or part["r3a"] + part["r1b"] > rows:
+        raise SystemExit("the remainders of R1 and R3 do not fit the two mixed columns")
+
+    def mixed(bottom, top):
+        return [bottom] * part[bottom] + ["filler"] * (rows - part[bottom] - part[top]) + [top] * part[top]
+
+    def alternate(a, b):
+        order = []
+        for index in range(max(full[a], full[b])):
+            order += [[a] * rows] * (index < full[a]) + [[b] * rows] * (index < full[b])
+        return order
+
+    below = (rows - n2) // 2
+    centre = ["filler"] * below + ["r2"] * n2 + ["filler"] * (rows - below - n2)
+    half = alternate("r1a", "r1b") + [mixed("r1a", "r3b"), mixed("r3a", "r1b")] + alternate("r3a", "r3b")
+    columns = [["dummy"] * rows] + half[::-1] + [centre] + half + [["dummy"] * rows]
+    return [[column[row] for column in columns] for row in range(rows)]
+
+
+def pieces_of(grid, name):
+    # (slot, bottom row, top row) of each run of one resistor's units in a column
+    pieces = []
+    for slot in range(len(grid[0])):
+        rows = [row for row in range(len(grid)) if grid[row][slot] == name]
+        if rows:
+            if rows != list(range(rows[0], rows[-1] + 1)):
+                raise SystemExit(f"{name}'s units in column {slot} are not together")
+            pieces.append((slot, rows[0], rows[-1]))
+    return pieces
+
+
+def chain_of(grid, name, centre):
+    # Left half first: from the mixed column (the chain's end) through the whole columns, an
+    # outer group inward, an inner group outward on every other column and back on the rest;
+    # then the mirror image on the right.
+    rows = len(grid)
+    slots = len(grid[0])
+    left = [piece for piece in pieces_of(grid, name) if piece[0] < centre]
+    starts = [piece for piece in left if piece[2] - piece[1] + 1 < rows]
+    fulls = sorted((piece for piece in left if piece[2] - piece[1] + 1 == rows), key=lambda piece: centre - piece[0])
+    if len(starts) > 1:
+        raise SystemExit(f"{name} has more than one part column in a half")
+    distance = [centre - piece[0] for piece in fulls]
+    if not starts or (distance and centre - starts[0][0] > distance[-1]):
+        order = fulls[::-1]
+    elif not distance or centre - starts[0][0] < distance[0]:
+        order = fulls[0::2] + fulls[1::2][::-1]
+    else:
+        raise SystemExit(f"{name}'s part column stands between its whole columns")
+    half = starts + order
+    mirror = [(slots - 1 - slot, bottom, top) for slot, bottom, top in half[::-1]]
+    return half + mirror
+
+
+def directions(chain, name):
+    # up (True) or down for each piece; consecutive pieces meet at a shared top or bottom row
+    for first in (True, False):
+        up = first
+        result = [up]
+        for (slot, bottom, top), (_, next_bottom, next_top) in zip(chain, chain[1:]):
+            if (up and next_top != top) or (not up and next_bottom != bottom):
+                break
+            up = not up
+            result.append(up)
+        else:
+            return result
+    raise SystemExit(f"{name}'s columns do not chain top to top and bottom to bottom")
 
 
 def main():
     counts = read_counts(COUNTS)
     sheet = read_sheet_resistance(EXTRACT_TECH)
     drawing = Drawing(sheet)
-    box, wire, cuts, stack = drawing.box, drawing.wire, drawing.cuts, drawing.stack
+    box, wire, cuts, stack, run = drawing.box, drawing.wire, drawing.cuts, drawing.stack, drawing.run
 
     unit_w, unit_l = counts["unit_w"], counts["unit_l"]
     cluster = counts["cluster"]
+    # One unit: the kit's rppd sheet resistance (Magic's extraction rules, 260 Ohm/sq, the
+    # typical value) times the drawn body, l / w squares; the contact heads are left out.
+    unit_ohm = sheet["rppd"] * unit_l / unit_w
 
     # RESISTOR ARRAY GEOMETRY
     # Units abut at their EXTBlock (0.2 um beyond the poly); contact bars are M1 at both ends.
     pitch = unit_w + 0.4
     bar_in, bar_out = 0.13, 0.43
-    stub_zone = 3.6
-    track_w, track_pitch = 0.9, 1.2
     total = sum(counts[name] for name in RESISTORS)
     rows = max(1, round(math.sqrt(total * pitch / (unit_l + 14.0))))
     if rows % 2 == 0:
-        rows += 1   # R2 then sits at the centre of the middle row
-    sequence, columns = unit_sequence(counts, rows)
-    slots = columns + 2
+        rows += 1   # R2 then stands at the centre of the middle column
+    grid = column_plan(counts, rows)
+    slots = len(grid[0])
+    centre = slots // 2
     x0 = -slots * pitch / 2 + 0.2
 
     def slot_x(slot):
         return x0 + slot * pitch
 
-    grid = []
-    for row in range(rows):
-        line = ["dummy"] + sequence[row * columns:(row + 1) * columns] + ["dummy"]
-        grid.append(line)
+    def metal_x(slot):
+        # a unit's Metal1 and landings: its poly less 20 nm a side
+        return slot_x(slot) + 0.02, slot_x(slot) + unit_w - 0.02
 
-    # CHAINS
-    def serpentine(name):
-        order = []
-        for row in range(rows):
-            line = [slot for slot in range(slots) if grid[row][slot] == name]
-            order += [(row, slot) for slot in (line if row % 2 == 0 else line[::-1])]
-        return order
-
-    chains = {}
-    for name in RESISTORS:
-        order = serpentine(name)
-        if name in ("r1a", "r1b"):
-            order = order[::-1]
-        chains[name] = order
-    centre_row = grid.index(next(line for line in grid if "r2" in line))
-    r2_slots = [slot for slot in range(slots) if grid[centre_row][slot] == "r2"]
-    if r2_slots != list(range(r2_slots[0], r2_slots[0] + len(r2_slots))):
-        raise SystemExit("R2's units are not together")
-    chains["r2"] = [(centre_row, slot) for slot in r2_slots]
-    ends = {"r1a": ("VBG", "VA"), "r1b": ("VBG", "VB"), "r2": ("VB", "VC"), "r3a": ("VA", "VSSA"), "r3b": ("VB", "VSSA")}
-
-    # channel c lies below row c: a unit in row r touches channels r (bottom) and r + 1 (top)
-    links = []       # (name, channel, [(kind, row, slot), ...])
-    bridges = []     # (name, channel, row, slot_a, slot_b)
-    terminals = []   # (name, net, channel, row, slot)
-    jumpers = []     # (name, channel_a, channel_b, side, (row, slot), (row, slot))
-    for name, order in chains.items():
-        row, slot = order[0]
-        entry = row if name in ("r3a", "r3b") else row + 1
-        terminals.append((name, ends[name][0], entry, row, slot))
-        for (row, slot), (next_row, next_slot) in zip(order, order[1:]):
-            exit_channel = row if entry == row + 1 else row + 1
-            if next_row == row and abs(next_slot - slot) == 1:
-                bridges.append((name, exit_channel, row, slot, next_slot))
-                entry = exit_channel
-            elif exit_channel in (next_row, next_row + 1):
-                links.append((name, exit_channel, [("unit", row, slot), ("unit", next_row, next_slot)]))
-                entry = exit_channel
-            else:
-                target = next_row if exit_channel < next_row else next_row + 1
-                side = "left" if (slot + next_slot) / 2 < slots / 2 else "right"
-                jumpers.append((name, exit_channel, target, side, (row, slot), (next_row, next_slot)))
-                entry = target
-        row, slot = order[-1]
-        exit_channel = row if entry == row + 1 else row + 1
-        terminals.append((name, ends[name][1], exit_channel, row, slot))
-
-    # SIDE COLUMNS: jumpers next to the array, then the buses
-    jumper_w, jumper_pitch = 1.0, 1.6
-    bus_w, bus_pitch = 2.0, 2.8
-    side_jumpers = {"left": [], "right": []}
-    for index, jumper in enumerate(jumpers):
-        side_jumpers[jumper[3]].append(index)
-    array_left = slot_x(0) - 0.2
-    array_right = slot_x(slots - 1) + unit_w + 0.2
-    dummy_strip = 1.2   # outer M1 strip that ties the end dummies
-    jumper_x = {}
-    for side, indices in side_jumpers.items():
-        for position, index in enumerate(indices):
-            offset = dummy_strip + 1.0 + position * jumper_pitch
-            jumper_x[index] = (array_left - offset - jumper_w / 2) if side == "left" else (array_right + offset + jumper_w / 2)
-    reach = dummy_strip + 1.0 + max(len(indices) for indices in side_jumpers.values()) * jumper_pitch + 0.5
-    bus_nets = ["VB", "VA", "VBG", "VSSA"]
-    bus_x = {}
-    for position, net in enumerate(bus_nets):
-        offset = reach + position * bus_pitch + bus_w / 2
-        bus_x[("left", net)] = array_left - offset
-        bus_x[("right", net)] = array_right + offset
-
-    def unit_end_x(channel, row, slot):
-        # stubs from the row below use the unit's left half, from the row above its right half
-        x = slot_x(slot)
-        if channel == row + 1:
-            return x + 0.02, x + unit_w / 2 - 0.17
-        return x + unit_w / 2 + 0.17, x + unit_w - 0.02
-
-    # segments per channel: [left, right, endpoints, resistor, track]
-    segments = {channel: [] for channel in range(rows + 1)}
-    for name, channel, endpoints in links:
-        spans = [unit_end_x(channel, row, slot) for _, row, slot in endpoints]
-        segments[channel].append([min(a for a, b in spans), max(b for a, b in spans), endpoints, name])
-    for index, (name, channel_a, channel_b, side, start, finish) in enumerate(jumpers):
-        x = jumper_x[index]
-        for channel, (row, slot) in ((channel_a, start), (channel_b, finish)):
-            span = unit_end_x(channel, row, slot)
-            m3 = (x - jumper_w / 2, x + jumper_w / 2)
-            segments[channel].append([min(span[0], m3[0]), max(span[1], m3[1]), [("unit", row, slot), ("m3", m3, index)], name])
-    for name, net, channel, row, slot in terminals:
-        if name == "r2":
-            continue
-        span = unit_end_x(channel, row, slot)
-        side = "left" if slot < slots / 2 else "right"
-        x = bus_x[(side, net)]
-        m3 = (x - bus_w / 2, x + bus_w / 2)
-        segments[channel].append([min(span[0], m3[0]), max(span[1], m3[1]), [("unit", row, slot), ("bus", m3, side, net)], name])
-
-    # TRACKS: left-edge assignment in every channel
-    tracks = {}
-    for channel, items in segments.items():
-        items.sort(key=lambda item: item[0])
-        ends_at = []
-        for item in items:
-            for number, last in enumerate(ends_at):
-                if item[0] >= last + SPACE:
-                    ends_at[number] = item[1]
-                    item.append(number)
-                    break
-            else:
-                ends_at.append(item[1])
-                item.append(len(ends_at) - 1)
-        tracks[channel] = len(ends_at)
-    depth = max(tracks.values())
-    channel_h = 2 * stub_zone + depth * track_pitch + 0.6
-    row_h = unit_l + 2 * bar_out
-    row_pitch = row_h + channel_h
-
-    res_base = 0.0   # bottom of channel 0; shifted later with everything else
-
-    def row_y(row):
-        return res_base + channel_h + bar_out + row * row_pitch
-
-    def channel_y(channel):
-        return res_base + channel * row_pitch
-
-    def track_y(channel, number):
-        return channel_y(channel) + stub_zone + 0.3 + number * track_pitch + track_w / 2
-
-    def bar(channel, row):
-        # y span of the contact bar of a unit in 'row' that faces 'channel'
-        if channel == row + 1:
-            return row_y(row) + unit_l + bar_in, row_y(row) + unit_l + bar_out
-        return row_y(row) - bar_out, row_y(row) - bar_in
+    # CHAINS: runs up and down the columns; a turn joins two columns at a top or bottom row
+    chains = {name: chain_of(grid, name, centre) for name in SIDES}
+    chains["r2"] = pieces_of(grid, "r2")
+    verticals = []   # (name, slot, row): joint from a unit to the one above it
+    turns = []       # (name, row, part, slot, slot)
+    terminals = []   # (name, net, row, part, slot)
+    for name, chain in chains.items():
+        ups = [False] if name == "r2" else directions(chain, name)   # R2 runs down from VB to VC
+        for (slot, bottom, top), up in zip(chain, ups):
+            verticals += [(name, slot, row) for row in range(bottom, top)]
+        for (slot, bottom, top), up, following in zip(chain, ups, chain[1:]):
+            turns.append((name, top if up else bottom, "top" if up else "bottom", slot, following[0]))
+        (slot, bottom, top), up = chain[0], ups[0]
+        terminals.append((name, ENDS[name][0], bottom if up else top, "bottom" if up else "top", slot))
+        (slot, bottom, top), up = chain[-1], ups[-1]
+        terminals.append((name, ENDS[name][1], top if up else bottom, "top" if up else "bottom", slot))
+    fillers = [(row, slot) for row in range(rows) for slot in range(slots) if grid[row][slot] == "filler"]
+    vb_terminal = next(t for t in terminals if t[0] == "r2" and t[1] == "VB")
+    vc_terminal = next(t for t in terminals if t[0] == "r2" and t[1] == "VC")
 
     # HBT ARRAY GEOMETRY
     hbt = drawing.hbt_cell()
@@ -385,6 +384,14 @@ def main():
     for name, y in (("C", 1.13), ("B", -1.14), ("E", 0.0)):
         if name not in pins or abs(pins[name].x) > 0.01 or abs(pins[name].y - y) > 0.01:
             raise SystemExit(f"npn13G2 in {HBT_GDS} has its {name} pin elsewhere than the straps assume")
+    # the cell's own emitter Via1 cuts, between its Metal1 and its Metal2 pin
+    emitter_cuts = 0
+    shapes = hbt.begin_shapes_rec(drawing.layout.layer(*LAYERS["V1"]))
+    while not shapes.at_end():
+        emitter_cuts += 1
+        shapes.next()
+    if emitter_cuts == 0:
+        raise SystemExit(f"npn13G2 in {HBT_GDS} has no Via1 under its emitter pin")
     gap = 2.4   # substrate-tie stripe between clusters
     side = 3 * cluster + 2
 
@@ -411,11 +418,150 @@ def main():
     hbt_top = row_cy[-1] + cell_top
     ring = 1.5    # outer substrate-tie ring beyond the dummy ring (pSD.b to the HBT cells)
     res_base = hbt_top + ring + 14.0
+    row_pitch = unit_l + 2 * bar_out + GAP
+
+    def row_y(row):
+        # bottom of a unit's body
+        return res_base + EDGE + bar_out + row * row_pitch
+
+    def row_top(row):
+        return row_y(row) + unit_l
+
+    def bar(row, part):
+        # y span of a unit's contact bar at its top or bottom
+        if part == "top":
+            return row_top(row) + bar_in, row_top(row) + bar_out
+        return row_y(row) - bar_out, row_y(row) - bar_in
+
+    def contact_y(row, part):
+        # where the current leaves the poly: the middle of the contact bar
+        return sum(bar(row, part)) / 2
+
+    res_top = row_top(rows - 1) + bar_out + EDGE
 
     def cluster_of(row, column):
         if row in (0, side - 1) or column in (0, side - 1):
             return None
         return ((row - 1) // cluster, (column - 1) // cluster)
+
+    # CLUSTER STRAP GEOMETRY, relative to a cell's centre
+    # Collector and base: a Metal1 pad above each cell, 4 x 4 Via1 cuts to the row's Metal2,
+    # 4 x 4 Via2 cuts to the strap left of the cluster. Emitters: one Metal2 row over each
+    # row of pins, 4 x 8 Via2 cuts to the strap at the cluster's right.
+    cb_row = (2.0, 4.0)          # y of the collector and base rows (Metal1 pads, Metal2)
+    e_row = (-2.4, 1.7)          # y of the emitter rows (Metal2)
+    cb_pad = (-1.55, 0.75)       # x of a cell's collector and base pad
+    cb_strap = (-2.95, -0.55)    # x of the cb strap from the cluster's first cell
+    e_strap = (-1.2, 1.2)        # x of the emitter strap from the cluster's last cell
+
+    clusters = {}
+    for i in range(3):
+        for j in range(3):
+            cell_columns = list(range(1 + j * cluster, 1 + (j + 1) * cluster))
+            cell_rows = list(range(1 + i * cluster, 1 + (i + 1) * cluster))
+            first, last = column_x[cell_columns[0]], column_x[cell_columns[-1]]
+            bottom, top = row_cy[cell_rows[0]], row_cy[cell_rows[-1]]
+            clusters[(i, j)] = {
+                "cb": (first + cb_strap[0], first + cb_strap[1]),
+                "e": (last + e_strap[0], last + e_strap[1]),
+                "middle": (bottom + top) / 2 + 1.2, "bottom": bottom, "top": top,
+                "rows": [row_cy[row] for row in cell_rows], "columns": [column_x[column] for column in cell_columns],
+            }
+    straps = [interval for strap in clusters.values() for interval in (strap["cb"], strap["e"])]
+
+    # HBT BUS LINES (Metal4): collector net of Q2, emitters, and VA at Q1
+    q1 = (1, 1)
+    vc_lines = {}
+    e_lines = {}
+    for i in range(3):
+        strap = clusters[(i, 0)]
+        vc_lines[i] = (strap["top"] + 0.6, strap["top"] + 3.6)
+        e_lines[i] = (strap["bottom"] + 3.3, strap["bottom"] + 9.5)
+    va_line = (clusters[q1]["middle"] - 2.0, clusters[q1]["middle"] + 2.0)
+    port_x = sum(clusters[q1]["e"]) / 2   # VSSA's label, on Q1's emitter line
+    sense_pad = (clusters[q1]["bottom"] + 2.1, clusters[q1]["bottom"] + 2.9)
+
+    # RISERS (Metal3) over the resistor array: VA down to Q1's line in the gap left of Q1's
+    # column of clusters, wide above the HBT array; VB beside the sense strip at R2's top
+    def free_gap(left_strap, right_strap):
+        return left_strap[1] + SPACE, right_strap[0] - SPACE
+
+    va_riser = free_gap(clusters[(1, 0)]["e"], clusters[q1]["cb"])
+    if va_riser[1] - va_riser[0] < 2.0:
+        raise SystemExit("no room for the VA riser between the cluster straps")
+    vb_sense_x = (slot_x(centre) + unit_w / 2 - 0.4, slot_x(centre) + unit_w / 2 + 0.4)
+    vb_riser = (va_riser[1] + 3.0, vb_sense_x[0] - SPACE)
+    va_wide = (va_riser[0] - 6.0, vb_riser[0] - WIDE_SPACE)
+
+    # SIDE BUSES (Metal3, VSSA): beside the end dummies' strip
+    bus_w = 5.0
+    array_left = slot_x(0) - 0.2
+    array_right = slot_x(slots - 1) + unit_w + 0.2
+    dummy_strip = 1.2   # outer M1 strip that ties the end dummies
+    bus_x = {"left": array_left - dummy_strip - 1.0 - bus_w / 2, "right": array_right + dummy_strip + 1.0 + bus_w / 2}
+
+    def bus_span(side_name):
+        return bus_x[side_name] - bus_w / 2, bus_x[side_name] + bus_w / 2
+
+    # VBG: a Metal3 plate over the columns where R1A and R1B end, with the port's label
+    vbg_slots = [t[4] for t in terminals if t[1] == "VBG"]
+    vbg_plate_x = (metal_x(min(vbg_slots))[0], metal_x(max(vbg_slots))[1])
+
+    # LANES (Metal2) over the units' bodies, in the top or bottom part of a row: a turn's from
+    # one landing to the other, a terminal's from its landing to its riser, plate or bus
+    def target_of(name, net, row, slot):
+        if net == "VA":
+            return ("va", va_wide)
+        if net == "VB":
+            return ("vb", vb_riser)
+        if net == "VBG":
+            return ("vbg", vbg_plate_x)
+        side_name = "left" if slot < centre else "right"
+        return ("bus", bus_span(side_name))
+
+    lanes = {(row, part): [] for row in range(rows) for part in ("top", "bottom")}
+    for name, row, part, slot_a, slot_b in turns:
+        left, right = metal_x(min(slot_a, slot_b))[0], metal_x(max(slot_a, slot_b))[1]
+        lanes[(row, part)].append({"left": left, "right": right, "kind": "turn", "name": name, "slots": (slot_a, slot_b)})
+    for name, net, row, part, slot in terminals:
+        if name == "r2":
+            continue
+        kind, span = target_of(name, net, row, slot)
+        left, right = min(metal_x(slot)[0], span[0]), max(metal_x(slot)[1], span[1])
+        lanes[(row, part)].append({"left": left, "right": right, "kind": kind, "name": name, "net": net, "slots": (slot,), "target": span})
+    for row, slot in fillers:
+        # a filler's tie carries no current: any free lane of its row
+        part = min(("top", "bottom"), key=lambda p: len(lanes[(row, p)]))
+        span = bus_span("left" if slot < centre else "right")
+        left, right = min(metal_x(slot)[0], span[0]), max(metal_x(slot)[1], span[1])
+        lanes[(row, part)].append({"left": left, "right": right, "kind": "filler", "name": None, "slots": (slot,), "target": span})
+
+    # left-edge assignment of lane numbers
+    depth = 0
+    for items in lanes.values():
+        items.sort(key=lambda item: item["left"])
+        ends_at = []
+        for item in items:
+            for number, last in enumerate(ends_at):
+                if item["left"] >= last + SPACE:
+                    ends_at[number] = item["right"]
+                    item["lane"] = number
+                    break
+            else:
+                ends_at.append(item["right"])
+                item["lane"] = len(ends_at) - 1
+        depth = max(depth, len(ends_at))
+    # lanes stay over the plates and clear of the end dummies' Metal2 tie at a row's middle
+    lane_room = int((unit_l / 2 - 0.1 - 0.5 - SPACE - LANDING) / LANE_PITCH) + 1
+    if depth > lane_room:
+        raise SystemExit(f"{depth} lanes in a row part, room for {lane_room}")
+
+    def lane_y(row, part, number):
+        if part == "top":
+            y2 = row_top(row) + 0.1 - number * LANE_PITCH
+            return y2 - LANDING, y2
+        y1 = row_y(row) - 0.1 + number * LANE_PITCH
+        return y1, y1 + LANDING
 
     # HBT CELLS
     if cluster < 3:
@@ -428,8 +574,9 @@ def main():
             if cluster_of(row, column) is None:
                 box("M1", cx - 0.8, cy - 0.3, cx - 0.3, cy + 0.3)   # dummy: emitter to base
             else:
-                box("M1", cx - 1.55, cy + 1.0, cx - 0.75, cy + 2.8)
-                cuts("V1", cx - 1.55, cy + 2.0, cx - 0.75, cy + 2.8)
+                box("M1", cx - 1.55, cy + 1.0, cx - 0.75, cy + cb_row[0])
+                box("M1", cx + cb_pad[0], cy + cb_row[0], cx + cb_pad[1], cy + cb_row[1])
+                cb_cell_cuts = cuts("V1", cx + cb_pad[0], cy + cb_row[0], cx + cb_pad[1], cy + cb_row[1])
 
     # dummy columns: collector strips joined from end to end
     for column in (0, side - 1):
@@ -441,26 +588,15 @@ def main():
         box("M2", column_x[0] - 0.925, cy - 0.4, column_x[-1] + 0.925, cy + 0.4)
 
     # CLUSTER STRAPS
-    clusters = {}
-    for i in range(3):
-        for j in range(3):
-            cell_rows = list(range(1 + i * cluster, 1 + (i + 1) * cluster))
-            cell_columns = list(range(1 + j * cluster, 1 + (j + 1) * cluster))
-            first, last = column_x[cell_columns[0]], column_x[cell_columns[-1]]
-            for row in cell_rows:
-                cy = row_cy[row]
-                box("M2", first - 1.55, cy + 2.0, last - 0.75, cy + 2.8)       # collector and base
-                box("M2", first - 0.925, cy - 0.4, last + 0.925, cy + 0.4)     # emitters
-            bottom, top = row_cy[cell_rows[0]], row_cy[cell_rows[-1]]
-            cb_x = (first - 1.75, first - 0.55)
-            e_x = (last - 0.6, last + 0.6)
-            box("M3", cb_x[0], bottom + 2.0, cb_x[1], top + 2.8)
-            box("M3", e_x[0], bottom - 0.4, e_x[1], top + 0.4)
-            for row in cell_rows:
-                cuts("V2", cb_x[0], row_cy[row] + 2.0, cb_x[1], row_cy[row] + 2.8)
-                cuts("V2", e_x[0], row_cy[row] - 0.4, e_x[1], row_cy[row] + 0.4)
-            middle = (bottom + top) / 2 + 1.2
-            clusters[(i, j)] = {"cb": cb_x, "e": e_x, "middle": middle, "bottom": bottom, "top": top}
+    for strap in clusters.values():
+        first, last = strap["columns"][0], strap["columns"][-1]
+        for cy in strap["rows"]:
+            box("M2", strap["cb"][0], cy + cb_row[0], last + cb_pad[1], cy + cb_row[1])        # collector and base
+            box("M2", first - 0.925, cy + e_row[0], strap["e"][1], cy + e_row[1])               # emitters
+            strap["cb_cuts"] = cuts("V2", strap["cb"][0], cy + cb_row[0], strap["cb"][1], cy + cb_row[1])
+            strap["e_cuts"] = cuts("V2", strap["e"][0], cy + e_row[0], strap["e"][1], cy + e_row[1])
+        box("M3", strap["cb"][0], strap["bottom"] + cb_row[0], strap["cb"][1], strap["top"] + cb_row[1])
+        box("M3", strap["e"][0], strap["bottom"] + e_row[0], strap["e"][1], strap["top"] + e_row[1])
 
     # SUBSTRATE TIES: ring round the array and stripes between clusters (LU.b)
     ring_left = column_x[0] - cell_w / 2 - ring
@@ -504,75 +640,57 @@ def main():
     if worst > 19.5:
         raise SystemExit(f"an HBT lies {worst:.1f} um from the nearest substrate tie (LU.b: 20 um)")
 
-    # HBT BUS LINES (Metal4): collector net of Q2, emitters, and VA at Q1
-    q1 = (1, 1)
-    vc_lines = {}
-    e_lines = {}
-    for i in range(3):
-        strap = clusters[(i, 0)]
-        vc_lines[i] = (strap["top"] + 0.6, strap["top"] + 2.4)
-        e_lines[i] = (strap["bottom"] + 3.5, strap["bottom"] + 5.0)
-    va_line = (clusters[q1]["middle"] - 0.75, clusters[q1]["middle"] + 0.75)
-    sense_pad = (clusters[q1]["bottom"] + 2.1, clusters[q1]["bottom"] + 2.9)
-
     # R2 and the trunk to Q2 (Metal3)
-    r2_last = chains["r2"][-1]
-    vc_terminal = next(t for t in terminals if t[0] == "r2" and t[1] == "VC")
-    vb_terminal = next(t for t in terminals if t[0] == "r2" and t[1] == "VB")
     # The trunk starts at R2's last unit and moves left past any cluster strap in its way.
-    trunk_width = 6.0
-    trunk_left = slot_x(r2_last[1]) + 0.02
-    straps = [interval for strap in clusters.values() for interval in (strap["cb"], strap["e"])]
+    trunk_width = 14.0
+    trunk_left = metal_x(vc_terminal[4])[0]
     for x1, x2 in sorted(straps, reverse=True):
-        if x2 > trunk_left - SPACE and x1 < trunk_left + trunk_width + SPACE:
-            trunk_left = x1 - SPACE - trunk_width
+        if x2 > trunk_left - WIDE_SPACE and x1 < trunk_left + trunk_width + WIDE_SPACE:
+            trunk_left = x1 - WIDE_SPACE - trunk_width
     trunk_right = trunk_left + trunk_width
-    for x1, x2 in straps:
-        if x2 > trunk_left - SPACE and x1 < trunk_right + SPACE:
-            raise SystemExit("the Q2 trunk finds no room between the cluster straps")
-    if trunk_right < slot_x(r2_last[1]) + 0.5:
-        raise SystemExit("the Q2 trunk cannot reach R2's last unit")
-    if vc_terminal[2] == vb_terminal[2] and trunk_left < slot_x(chains["r2"][0][1]) + unit_w + SPACE:
-        raise SystemExit("the Q2 trunk runs into R2's VB junction")
+    for x1, x2 in straps + [va_riser, va_wide]:
+        if x2 > trunk_left - WIDE_SPACE and x1 < trunk_right + WIDE_SPACE:
+            raise SystemExit("the Q2 trunk finds no room between the cluster straps and the VA riser")
+    if trunk_left > metal_x(vc_terminal[4])[0] or trunk_right < metal_x(vc_terminal[4])[1]:
+        raise SystemExit("the Q2 trunk does not cover R2's last unit")
 
-    # Q2's collector net: each row line from the trunk to its clusters, the rows in parallel
+    # Q2's collector net: the trunk's cuts on each row line, then each Q2 cluster's strap cuts
     trunk_mid = (trunk_left + trunk_right) / 2
-    vc_rows = 0.0
+    feed = []   # resistors from the trunk's foot on each row line to the Q2 clusters' straps
     for i, (y1, y2) in vc_lines.items():
         left_strap = clusters[(i, 0)]["cb"]
         right_strap = clusters[(i, 2)]["cb"]
-        wire("M4", left_strap[0], y1, right_strap[1], y2)
-        row_ohm = sheet["V3"] / cuts("V3", trunk_left, y1, trunk_right, y2)
-        branches = 0.0
+        box("M4", left_strap[0], y1, right_strap[1], y2)
+        feed.append((("trunk", i), ("row", i, trunk_mid), sheet["V3"] / cuts("V3", trunk_left, y1, trunk_right, y2)))
+        points = [trunk_mid]
         for j in range(3):
             if (i, j) == q1:
                 continue
             x1, x2 = clusters[(i, j)]["cb"]
-            length = abs((x1 + x2) / 2 - trunk_mid)
-            branches += 1.0 / (sheet["M4"] * length / (y2 - y1) + sheet["V3"] / cuts("V3", x1, y1, x2, y2))
-        vc_rows += 1.0 / (row_ohm + 1.0 / branches)
+            feed.append((("row", i, (x1 + x2) / 2), ("strap", i, j), sheet["V3"] / cuts("V3", x1, y1, x2, y2)))
+            points.append((x1 + x2) / 2)
+        points.sort()
+        for xa, xb in zip(points, points[1:]):
+            feed.append((("row", i, xa), ("row", i, xb), sheet["M4"] * (xb - xa) / (y2 - y1)))
     for i, (y1, y2) in e_lines.items():
-        box("M4", bus_x[("left", "VSSA")] - bus_w / 2, y1, bus_x[("right", "VSSA")] + bus_w / 2, y2)
+        box("M4", bus_span("left")[0], y1, bus_span("right")[1], y2)
         for j in range(3):
             x1, x2 = clusters[(i, j)]["e"]
-            cuts("V3", x1, y1, x2, y2)
+            clusters[(i, j)]["e_tap_cuts"] = cuts("V3", x1, y1, x2, y2)
         for side_name in ("left", "right"):
-            x = bus_x[(side_name, "VSSA")]
-            cuts("V3", x - bus_w / 2, y1, x + bus_w / 2, y2)
+            x1, x2 = bus_span(side_name)
+            bus_cuts = cuts("V3", x1, y1, x2, y2)
         for x in (ring_left, ring_right):
             stack("M1", "M4", x + 0.05, y1, x + 0.95, y2)
 
-    # VA: R1A's and R3A's ends reach Q1's strap from the side buses
+    # VA: the riser lands on Q1's line, which reaches Q1's strap and spans the array
     va_branches = ["strap_r1a_ohm", "strap_r3a_ohm"]
-    box("M4", bus_x[("left", "VA")] - bus_w / 2, va_line[0], bus_x[("right", "VA")] + bus_w / 2, va_line[1])
+    box("M4", clusters[(1, 0)]["cb"][0], va_line[0], clusters[(1, 2)]["e"][1], va_line[1])
     q1_mid = sum(clusters[q1]["cb"]) / 2
-    drawing.add(va_branches, sheet["M4"] * abs(bus_x[("left", "VA")] - q1_mid) / (va_line[1] - va_line[0]))
+    riser_mid = sum(va_riser) / 2
+    drawing.run(va_branches, "M4", q1_mid - riser_mid, va_line[1] - va_line[0])
     cuts("V3", clusters[q1]["cb"][0], va_line[0], clusters[q1]["cb"][1], va_line[1], va_branches)
-    for side_name in ("left", "right"):
-        x = bus_x[(side_name, "VA")]
-        cuts("V3", x - bus_w / 2, va_line[0], x + bus_w / 2, va_line[1], va_branches if side_name == "left" else None)
-
-    lowest = min(y1 for y1, y2 in vc_lines.values())
+    cuts("V3", va_riser[0], va_line[0], va_riser[1], va_line[1], va_branches)
 
     # INPUT PAIR
     # Drains and sources meet their Metal2 lines over the fingers, so the n-well tie runs
@@ -643,166 +761,275 @@ def main():
         for layer, margin in (("EXTBlock", 0.61), ("pSD", 0.61)):
             box(layer, slot_x(0) - 0.2, row_y(row) - margin, slot_x(slots - 1) + unit_w + 0.2, row_y(row) + unit_l + margin)
 
-    # dummies: both bars tied, joined to the outer strip, then to VSSA
+    # PLATES: every unit is covered alike by Metal1 from each contact bar to its middle (a
+    # filler's one plate ties its ends); turns and terminals land on them
+    middle_gap = PLATE_GAP / 2
     for row in range(rows):
-        line = grid[row]
-        groups = []
-        left = 0
-        while left < slots and line[left] == "dummy":
-            left += 1
-        groups.append((0, left - 1, "left"))
-        right = slots - 1
-        while right >= 0 and line[right] == "dummy":
-            right -= 1
-        groups.append((right + 1, slots - 1, "right"))
-        for slot in range(left, right + 1):
-            if line[slot] == "dummy":
-                raise SystemExit(f"a filler unit in row {row} is not at a row end")
-        for first, last, side_name in groups:
+        middle = row_y(row) + unit_l / 2
+        for slot in range(slots):
+            x1, x2 = metal_x(slot)
+            if grid[row][slot] == "filler":
+                box("M1", x1, bar(row, "bottom")[0], x2, bar(row, "top")[1])
+            else:
+                box("M1", x1, middle + middle_gap, x2, bar(row, "top")[1])
+                box("M1", x1, bar(row, "bottom")[0], x2, middle - middle_gap)
+
+    # end dummies: both bars tied, joined to the outer strip, then to VSSA
+    for row in range(rows):
+        for slot, side_name in ((0, "left"), (slots - 1, "right")):
+            if grid[row][slot] != "dummy":
+                raise SystemExit(f"row {row} has no dummy at its {side_name} end")
             if side_name == "left":
                 strip = (array_left - dummy_strip, array_left - dummy_strip + 0.8)
-                span = (strip[0], slot_x(last) + unit_w - 0.02)
+                span = (strip[0], metal_x(slot)[1])
             else:
                 strip = (array_right + dummy_strip - 0.8, array_right + dummy_strip)
-                span = (slot_x(first) + 0.02, strip[1])
-            for channel in (row, row + 1):
-                y1, y2 = bar(channel, row)
+                span = (metal_x(slot)[0], strip[1])
+            for part in ("top", "bottom"):
+                y1, y2 = bar(row, part)
                 box("M1", span[0], y1, span[1], y2)
             box("M1", strip[0], row_y(row) - bar_out, strip[1], row_y(row) + unit_l + bar_out)
             middle = row_y(row) + unit_l / 2
-            x = bus_x[(side_name, "VSSA")]
-            box("M2", min(strip[0], x - bus_w / 2), middle - 0.5, max(strip[1], x + bus_w / 2), middle + 0.5)
+            x1, x2 = bus_span(side_name)
+            box("M2", min(strip[0], x1), middle - 0.5, max(strip[1], x2), middle + 0.5)
             cuts("V1", strip[0], middle - 0.5, strip[1], middle + 0.5)
-            cuts("V2", x - bus_w / 2, middle - 0.5, x + bus_w / 2, middle + 0.5)
+            cuts("V2", x1, middle - 0.5, x2, middle + 0.5)
 
-    # bridges between neighbouring units of one resistor (Metal1 only)
-    for name, channel, row, slot_a, slot_b in bridges:
-        y1, y2 = bar(channel, row)
-        if channel == row + 1:
-            y2 = y2 + 0.6
-        else:
-            y1 = y1 - 0.6
-        left, right = sorted((slot_a, slot_b))
-        wire("M1", slot_x(left) + 0.02, y1, slot_x(right) + unit_w - 0.02, y2, [f"strap_{name}_ohm"])
+    # VERTICAL JOINTS: a landing below the facing bars and one above, Metal2 between them
+    joint_ohm = []
+    for name, slot, row in verticals:
+        branch = [f"strap_{name}_ohm"]
+        x1, x2 = metal_x(slot)
+        low = bar(row, "top")[1]              # outer edge of the lower unit's top bar
+        high = bar(row + 1, "bottom")[0]      # outer edge of the upper unit's bottom bar
+        before = drawing.straps.get(branch[0], 0.0)
+        box("M1", x1, bar(row, "top")[0], x2, low + LANDING)
+        box("M1", x1, high - LANDING, x2, bar(row + 1, "bottom")[1])
+        cuts("V1", x1, low, x2, low + LANDING, branch)
+        cuts("V1", x1, high - LANDING, x2, high, branch)
+        box("M2", x1, low, x2, high)
+        run(branch, "M1", low + LANDING / 2 - contact_y(row, "top"), x2 - x1)
+        run(branch, "M1", contact_y(row + 1, "bottom") - (high - LANDING / 2), x2 - x1)
+        run(branch, "M2", (high - LANDING / 2) - (low + LANDING / 2), x2 - x1)
+        joint_ohm.append(drawing.straps[branch[0]] - before)
 
-    # channel tracks
-    for channel, items in segments.items():
-        for left, right, endpoints, name, number in items:
-            y = track_y(channel, number)
-            branch = [f"strap_{name}_ohm"]
-            wire("M2", left, y - track_w / 2, right, y + track_w / 2, branch)
-            for endpoint in endpoints:
-                if endpoint[0] == "unit":
-                    _, row, slot = endpoint
-                    x1, x2 = unit_end_x(channel, row, slot)
-                    y1, y2 = bar(channel, row)
-                    far = y + track_w / 2 if channel == row + 1 else y - track_w / 2
-                    wire("M1", x1, min(y1, far), x2, max(y2, far), branch)
-                    cuts("V1", x1, y - track_w / 2, x2, y + track_w / 2, branch)
-                else:
-                    x1, x2 = endpoint[1]
-                    cuts("V2", x1, y - track_w / 2, x2, y + track_w / 2, branch)
+    # LANES
+    def landing(row, part, number, slot, branch):
+        # plate from the contact bar to the lane, 4 x 5 Via1 cuts; returns the landing's middle
+        x1, x2 = metal_x(slot)
+        y1, y2 = lane_y(row, part, number)
+        cuts("V1", x1, y1, x2, y2, branch)
+        run(branch, "M1", (y1 + y2) / 2 - contact_y(row, part), x2 - x1)
+        return (x1 + x2) / 2
 
-    # jumpers over a row at the side (Metal3)
-    for index, (name, channel_a, channel_b, side_name, start, finish) in enumerate(jumpers):
-        ya, yb = (next(track_y(channel, item[4]) for item in segments[channel]
-                       if item[2][-1][0] == "m3" and item[2][-1][2] == index)
-                  for channel in (channel_a, channel_b))
-        x = jumper_x[index]
-        wire("M3", x - jumper_w / 2, min(ya, yb) - track_w / 2, x + jumper_w / 2, max(ya, yb) + track_w / 2, [f"strap_{name}_ohm"])
+    riser_reach = {"va": [], "vb": [], "vbg": []}   # y spans of the lanes each riser meets
+    lane_v2 = {}
+    for (row, part), items in lanes.items():
+        for item in items:
+            y1, y2 = lane_y(row, part, item["lane"])
+            box("M2", item["left"], y1, item["right"], y2)
+            branch = [f"strap_{item['name']}_ohm"] if item["name"] else None
+            before = drawing.straps.get(branch[0], 0.0) if branch else 0.0
+            ends = [landing(row, part, item["lane"], slot, branch) for slot in item["slots"]]
+            if item["kind"] == "turn":
+                run(branch, "M2", ends[1] - ends[0], LANDING)
+                joint_ohm.append(drawing.straps[branch[0]] - before)
+                continue
+            x1, x2 = item["target"]
+            cuts("V2", x1, y1, x2, y2, branch)
+            run(branch, "M2", (x1 + x2) / 2 - ends[0], LANDING)
+            if item["kind"] in riser_reach:
+                riser_reach[item["kind"]].append((y1, y2))
+            lane_v2[(item["name"], item.get("net"))] = (y1 + y2) / 2
+            if item["kind"] in ("bus", "filler"):
+                # down the side bus to Q1's emitter line, along it to the port at Q1's strap
+                if branch:
+                    run(branch, "M3", (y1 + y2) / 2 - sum(e_lines[1]) / 2, bus_w)
+                    drawing.add(branch, sheet["V3"] / bus_cuts)
+                    run(branch, "M4", (x1 + x2) / 2 - port_x, e_lines[1][1] - e_lines[1][0])
 
-    # BUSES beside the resistor array (Metal3), down to the HBT lines
-    res_top = channel_y(rows) + channel_h
-    vbg_line = (res_top + 0.5, res_top + 2.5)
-    for side_name in ("left", "right"):
-        for net in bus_nets:
-            x = bus_x[(side_name, net)]
-            bottom = channel_y(0) + 1.0
-            top = channel_y(rows) + channel_h
-            if net == "VA":
-                bottom = va_line[0]
-            elif net == "VSSA":
-                bottom = min(e_lines[i][0] for i in e_lines)
-            elif net == "VBG":
-                top = vbg_line[1]
-            box("M3", x - bus_w / 2, bottom, x + bus_w / 2, top)
-        x = bus_x[(side_name, "VBG")]
-        cuts("V3", x - bus_w / 2, vbg_line[0], x + bus_w / 2, vbg_line[1],
-             ["strap_r1a_ohm", "strap_r1b_ohm"] if side_name == "left" else None)
-    box("M4", bus_x[("left", "VBG")] - bus_w / 2, vbg_line[0], bus_x[("right", "VBG")] + bus_w / 2, vbg_line[1])
-    drawing.add(["strap_r1a_ohm", "strap_r1b_ohm"], sheet["M4"] * abs(bus_x[("left", "VBG")]) / (vbg_line[1] - vbg_line[0]))
-    drawing.label("M4", "VBG", -2.0, vbg_line[0], 2.0, vbg_line[1])
-    drawing.label("M4", "VA", bus_x[("left", "VA")] + 1.5, va_line[0], bus_x[("left", "VA")] + 5.5, va_line[1])
-    e_label = e_lines[0]
-    drawing.label("M4", "VSSA", bus_x[("left", "VSSA")] + 1.5, e_label[0], bus_x[("left", "VSSA")] + 5.5, e_label[1])
+    # VA riser: from the highest VA lane down to the HBT array, then narrow to Q1's line
+    top_va = max(y2 for y1, y2 in riser_reach["va"])
+    box("M3", va_riser[0], va_line[0], va_riser[1], hbt_top)
+    box("M3", va_wide[0], hbt_top, va_wide[1], top_va)
+    for name in ("r1a", "r3a"):
+        run([f"strap_{name}_ohm"], "M3", hbt_top - sum(va_line) / 2, va_riser[1] - va_riser[0])
+        run([f"strap_{name}_ohm"], "M3", lane_v2[(name, "VA")] - hbt_top, va_wide[1] - va_wide[0])
 
-    # bus figures: each branch's terminal runs along its bus to the far end
-    for name, net, channel, row, slot in terminals:
-        if name == "r2":
-            continue
-        y = track_y(channel, next(item[4] for item in segments[channel] if item[3] == name and ("unit", row, slot) in item[2] and item[2][-1][0] == "bus"))
-        if net == "VA":
-            length = y - va_line[1]
-        elif net == "VSSA":
-            length = y - max(e_lines[i][1] for i in e_lines)
-        elif net == "VBG":
-            length = vbg_line[0] - y
-        else:
-            length = 0.0
-        drawing.add([f"strap_{name}_ohm"], sheet["M3"] * abs(length) / bus_w)
-
-    # R2: the VB junction at its first unit (sense and current apart), the trunk at its last
-    name, net, channel, row, slot = vb_terminal
-    x1, x2 = slot_x(slot) + 0.02, slot_x(slot) + unit_w - 0.02
-    y1, y2 = bar(channel, row)
-    up = channel == row + 1
-    pad = (y2, y2 + stub_zone - 0.2) if up else (y1 - stub_zone + 0.2, y1)
-    box("M1", x1, pad[0], x2, pad[1])
-    sense = (pad[0], pad[0] + 0.7) if up else (pad[1] - 0.7, pad[1])
-    junction = (pad[0] + 1.1, pad[1]) if up else (pad[0], pad[1] - 1.1)
-    stack("M1", "M4", x1, junction[0], x2, junction[1], [f"strap_r1b_ohm", f"strap_r3b_ohm"])
-    vb_sense_x = (slot_x(slot) + unit_w / 2 - 0.4, slot_x(slot) + unit_w / 2 + 0.4)
+    # VB: R2's top bar, a sense strip next to it, then the junction: 4 x 7 Via1 cuts, Metal2,
+    # 4 x 7 Via2 cuts to the riser, which R1B's and R3B's lanes reach
+    name, net, row, part, slot = vb_terminal
+    x1, x2 = metal_x(slot)
+    top_bar = bar(row, "top")
+    pad_top = top_bar[1] + GAP - SPACE
+    sense = (top_bar[1], top_bar[1] + 0.7)
+    junction = (sense[1] + 0.4, pad_top)
+    box("M1", x1, top_bar[0], x2, pad_top)
+    vb_branches = ["strap_r1b_ohm", "strap_r3b_ohm"]
+    cuts("V1", x1, junction[0], x2, junction[1], vb_branches)
+    box("M2", x1, junction[0] - 0.06, x2, junction[1] + 0.06)
+    cuts("V2", x1, junction[0], x2, junction[1], vb_branches)
+    box("M3", min(x1, vb_riser[0]), junction[0] - 0.06, x2, junction[1] + 0.06)
+    run(vb_branches, "M1", sum(junction) / 2 - contact_y(row, "top"), x2 - x1)
+    reach = riser_reach["vb"] + [junction]
+    box("M3", vb_riser[0], min(y1 for y1, y2 in reach), vb_riser[1], max(y2 for y1, y2 in reach))
+    for name in ("r1b", "r3b"):
+        run([f"strap_{name}_ohm"], "M3", lane_v2[(name, "VB")] - sum(junction) / 2, vb_riser[1] - vb_riser[0])
     stack("M1", "M5", vb_sense_x[0], sense[0], vb_sense_x[1], sense[1])
-    vb_line = junction
-    wire("M4", bus_x[("left", "VB")] - bus_w / 2, vb_line[0], x2, vb_line[1], ["strap_r1b_ohm", "strap_r3b_ohm"])
-    wire("M4", x1, vb_line[0], bus_x[("right", "VB")] + bus_w / 2, vb_line[1])
-    for side_name in ("left", "right"):
-        x = bus_x[(side_name, "VB")]
-        cuts("V3", x - bus_w / 2, vb_line[0], x + bus_w / 2, vb_line[1])
-    drawing.label("M4", "VB", bus_x[("left", "VB")] + 1.5, vb_line[0], bus_x[("left", "VB")] + 5.5, vb_line[1])
+    drawing.label("M3", "VB", vb_riser[0], junction[0], vb_riser[1], junction[1])
     box("M5", vb_sense_x[0], gate_b_y[0], vb_sense_x[1], sense[1])
     stack("M2", "M5", vb_sense_x[0], gate_b_y[0], vb_sense_x[1], gate_b_y[1])
     if abs(vb_sense_x[0] - va_sense_x[0]) < 2.0:
         raise SystemExit("the VA and VB sense lines coincide")
 
-    name, net, channel, row, slot = vc_terminal
-    x1, x2 = slot_x(slot) + 0.02, slot_x(slot) + unit_w - 0.02
-    y1, y2 = bar(channel, row)
-    up = channel == row + 1
-    pad = (y2, y2 + stub_zone - 0.2) if up else (y1 - stub_zone + 0.2, y1)
-    stack("M1", "M3", x1, pad[0], x2, pad[1], ["strap_r2_ohm"])
-    wire("M3", trunk_left, lowest, trunk_right, pad[1], ["strap_r2_ohm"])
-    drawing.add(["strap_r2_ohm"], 1.0 / vc_rows)
+    # VBG: the plate joins R1A's and R1B's lanes; the port's label at its middle
+    reach = riser_reach["vbg"]
+    vbg_y = (min(y1 for y1, y2 in reach), max(y2 for y1, y2 in reach))
+    box("M3", vbg_plate_x[0], vbg_y[0], vbg_plate_x[1], vbg_y[1])
+    vbg_mid = sum(vbg_y) / 2
+    for name in ("r1a", "r1b"):
+        run([f"strap_{name}_ohm"], "M3", lane_v2[(name, "VBG")] - vbg_mid, vbg_plate_x[1] - vbg_plate_x[0])
+    drawing.label("M3", "VBG", vbg_plate_x[0], vbg_mid - 1.0, vbg_plate_x[1], vbg_mid + 1.0)
+
+    # VC: R2's bottom bar, a landing of 4 x 5 Via1 and Via2 cuts, then the trunk down to Q2
+    name, net, row, part, slot = vc_terminal
+    x1, x2 = metal_x(slot)
+    low_bar = bar(row, "bottom")
+    pad = (low_bar[0] - LANDING, low_bar[0])   # a landing, as in every joint
+    box("M1", x1, pad[0], x2, low_bar[1])
+    cuts("V1", x1, pad[0], x2, pad[1], ["strap_r2_ohm"])
+    box("M2", x1, pad[0] - 0.06, x2, pad[1])
+    cuts("V2", x1, pad[0], x2, pad[1], ["strap_r2_ohm"])
+    run(["strap_r2_ohm"], "M1", contact_y(row, "bottom") - sum(pad) / 2, x2 - x1)
+    lowest = min(y1 for y1, y2 in vc_lines.values())
+    box("M3", trunk_left, lowest, trunk_right, pad[1])
+    # the trunk from the pad past each row line, the rows' currents leaving on the way
+    points = [("pad", sum(pad) / 2)] + [(("trunk", i), sum(vc_lines[i]) / 2) for i in vc_lines]
+    points.sort(key=lambda point: -point[1])
+    for (a, ya), (b, yb) in zip(points, points[1:]):
+        feed.append((a, b, sheet["M3"] * (ya - yb) / trunk_width))
+
+    # SIDE BUSES beside the resistor array (Metal3), down to the emitter lines
+    for side_name in ("left", "right"):
+        x1, x2 = bus_span(side_name)
+        box("M3", x1, min(y1 for y1, y2 in e_lines.values()), x2, res_top)
+    # VSSA's port at Q1's emitter strap: the emitters return to it by the shortest way
+    drawing.label("M4", "VSSA", clusters[q1]["e"][0], e_lines[1][0], clusters[q1]["e"][1], e_lines[1][1])
+    drawing.label("M4", "VA", va_riser[1] + 1.0, va_line[0], va_riser[1] + 3.0, va_line[1])
+
+    # LINES OF Q1 AND Q2 IN THE dVbe LOOP
+    # Inside a cluster each cell's current runs through its pin's cuts, along its row's Metal2
+    # to the strap's Via2 cuts and along the strap to its tap on a Metal4 line. A diode
+    # cluster sees the mean of its cells' potentials.
+    def cluster_network(strap, side_name, tap_y, sense_y=None):
+        resistors = []
+        strap_x = sum(strap[side_name]) / 2
+        strap_w = strap[side_name][1] - strap[side_name][0]
+        if side_name == "e":
+            row_y0, row_h, cut_ohm = e_row, e_row[1] - e_row[0], sheet["V1"] / emitter_cuts
+            pads = [x for x in strap["columns"]]
+            row_cuts = strap["e_cuts"]
+        else:
+            row_y0, row_h, cut_ohm = cb_row, cb_row[1] - cb_row[0], sheet["V1"] / cb_cell_cuts
+            pads = [x + sum(cb_pad) / 2 for x in strap["columns"]]
+            row_cuts = strap["cb_cuts"]
+        points = [("tap", tap_y)]
+        if sense_y is not None:
+            points.append(("sense", sense_y))
+        for k, cy in enumerate(strap["rows"]):
+            xs = sorted(set(pads + [strap_x]))
+            for m, x in enumerate(pads):
+                resistors.append((("cell", k, m), ("row", k, x), cut_ohm))
+            for xa, xb in zip(xs, xs[1:]):
+                resistors.append((("row", k, xa), ("row", k, xb), sheet["M2"] * (xb - xa) / row_h))
+            resistors.append((("row", k, strap_x), ("strap", k), sheet["V2"] / row_cuts))
+            points.append((("strap", k), cy + sum(row_y0) / 2))
+        points.sort(key=lambda point: point[1])
+        for (a, ya), (b, yb) in zip(points, points[1:]):
+            resistors.append((a, b, sheet["M3"] * max(yb - ya, 1e-3) / strap_w))
+        cells = [("cell", k, m) for k in range(len(strap["rows"])) for m in range(len(pads))]
+        injections = {cell: 1.0 / len(cells) for cell in cells}
+        if sense_y is None:
+            volts = node_voltages(resistors, injections, "tap")
+            return sum(volts[cell] for cell in cells) / len(cells)
+        volts = node_voltages(resistors, {cell: -amps for cell, amps in injections.items()} | {"tap": 1.0}, "tap")
+        return volts["sense"] - sum(volts[cell] for cell in cells) / len(cells)
+
+    some_q2 = clusters[(0, 0)]
+    emitter_inside = cluster_network(some_q2, "e", sum(e_lines[0]) / 2)
+    collector_inside = cluster_network(some_q2, "cb", sum(vc_lines[0]) / 2)
+    collector_q1 = cluster_network(clusters[q1], "cb", sum(va_line) / 2, sum(sense_pad) / 2)
+
+    # The emitter lines, the side buses and the port: Q1 carries I, each Q2 cluster I / 8.
+    resistors = []
+    e_h = e_lines[0][1] - e_lines[0][0]
+    for i in range(3):
+        if i < 2:
+            for side_name in ("left", "right"):
+                rise = sum(e_lines[i + 1]) / 2 - sum(e_lines[i]) / 2
+                resistors.append(((side_name, i), (side_name, i + 1), sheet["M3"] * rise / bus_w))
+        resistors.append((("left", i), ("line", i, "left"), sheet["V3"] / bus_cuts))
+        resistors.append((("right", i), ("line", i, "right"), sheet["V3"] / bus_cuts))
+        points = [(("line", i, "left"), bus_x["left"]), (("line", i, "right"), bus_x["right"])]
+        for j in range(3):
+            points.append((("tap", i, j), sum(clusters[(i, j)]["e"]) / 2))
+            resistors.append((("tap", i, j), ("cluster", i, j), sheet["V3"] / clusters[(i, j)]["e_tap_cuts"] + emitter_inside))
+        points.sort(key=lambda point: point[1])
+        for (a, xa), (b, xb) in zip(points, points[1:]):
+            resistors.append((a, b, sheet["M4"] * (xb - xa) / e_h))
+    injections = {("cluster", i, j): (1.0 if (i, j) == q1 else 1.0 / 8) for i in range(3) for j in range(3)}
+    volts = node_voltages(resistors, injections, ("tap",) + q1)   # VSSA's label
+    emitter_q1 = volts[("cluster",) + q1]
+    emitter_q2 = sum(volts[("cluster", i, j)] for i in range(3) for j in range(3) if (i, j) != q1) / 8
+    # R2's feed: from its pad to the mean of the Q2 cells, each cluster taking I / 8
+    fed = {node for a, b, _ in feed for node in (a, b)}
+    q2_clusters = [key for key in clusters if key != q1 and ("strap",) + key in fed]
+    for key in q2_clusters:
+        feed.append((("strap",) + key, ("cells",) + key, collector_inside))
+    volts = node_voltages(feed, {("cells",) + key: -1.0 / len(q2_clusters) for key in q2_clusters} | {"pad": 1.0}, "pad")
+    drawing.add(["strap_r2_ohm"], -sum(volts[("cells",) + key] for key in q2_clusters) / len(q2_clusters))
+    q1_line = emitter_q1 + collector_q1   # from VA's sense point through Q1 to the port
+    q2_line = emitter_q2
 
     # REPORT
     width = drawing.top.dbbox().width()
     height = drawing.top.dbbox().height()
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     drawing.layout.write(OUTPUT)
-    r2_ohm = counts["r2"] * 260.0 * unit_l / unit_w
     print(f"rows = {rows}")
-    print(f"units_per_row = {columns}")
-    print(f"tracks_per_channel = {depth}")
-    print(f"jumpers = {len(jumpers)}")
+    print(f"columns = {slots - 2}")
+    print(f"lanes_per_row_part = {depth}")
+    print(f"joints = {len(joint_ohm)}")
+    print(f"joint_min_ohm = {min(joint_ohm):.3f}")
+    print(f"joint_max_ohm = {max(joint_ohm):.3f}")
     print(f"hbt_tie_distance_um = {worst:.2f}")
     print(f"width_um = {width:.2f}")
     print(f"height_um = {height:.2f}")
+    print(f"unit_ohm = {unit_ohm:.1f}")
     for name in RESISTORS:
         print(f"strap_{name}_ohm = {drawing.straps.get(f'strap_{name}_ohm', 0.0):.3f}")
-    share = drawing.straps["strap_r2_ohm"] / r2_ohm * 100
-    print(f"strap_r2_share_pct = {share:.4f}")
-    if share >= 0.1:
-        raise SystemExit(f"R2's straps are {share:.3f} % of R2, over 0.1 %")
+    print(f"emitter_q1_ohm = {emitter_q1:.3f}")
+    print(f"collector_q1_ohm = {collector_q1:.3f}")
+    print(f"emitter_q2_ohm = {emitter_q2:.3f}")
+    print(f"q1_line_ohm = {q1_line:.3f}")
+    print(f"q2_line_ohm = {q2_line:.3f}")
+    # Each branch's wiring as a fraction of its resistor, as VBG sees it:
+    # VBG = (1 + R1/R3) (Vbe1 + I q1) + I R1 with I = dVbe / (R2 + q2 - q1), so Q1's line
+    # counts (1 + R1/R3) times with R1 and the difference of the lines with R2.
+    r1_r3 = counts["r1a"] / counts["r3a"]
+    effective = {name: drawing.straps.get(f"strap_{name}_ohm", 0.0) for name in RESISTORS}
+    for name in ("r1a", "r1b"):
+        effective[name] += (1 + r1_r3) * q1_line
+    effective["r2"] += q2_line - q1_line
+    fractions = {name: effective[name] / (counts[name] * unit_ohm) * 100 for name in RESISTORS}
+    for name in RESISTORS:
+        print(f"fraction_{name}_pct = {fractions[name]:.4f}")
+    spread = max(fractions.values()) / min(fractions.values()) - 1
+    print(f"fraction_spread_pct = {spread * 100:.1f}")
+    if max(fractions.values()) >= 0.1:
+        raise SystemExit(f"a branch's wiring is {max(fractions.values()):.4f} % of its resistor, over 0.1 %")
+    if spread > 0.1:
+        raise SystemExit(f"the wiring fractions spread by {spread * 100:.1f} %, over 10 %")
 
 
 def plot(path):

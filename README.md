@@ -181,21 +181,62 @@ waits, and doc/failures.md the note.
 bgr_core is drawn by layout/bgr_core.py, a KLayout Python script that places the kit's
 PCells and its npn13G2 cell one by one and draws every strap itself, reading the unit
 counts from cells/bgr_core.counts. The HBTs form a 3 x 3 centroid of 4 x 4 clusters inside
-a ring of dummy HBTs, the rppd units stand in rows in a mirrored interleave with R2's units
-together at the centre, and the input pair is a row of ABBA fingers with a dummy at each
-end. Every dummy has all its terminals on one net, so LVS drops it. The script prints the
-series wiring of each resistor branch from its drawn widths and the high-end sheet and via
-resistances of the kit's Magic extraction rules. signoff/bgr_core.toml checks DRC and LVS of
+a ring of dummy HBTs. The rppd units stand in 5 rows of 73 columns with a dummy at each row
+end: R2's three units in the middle of the centre column, whole columns of R1A and R1B
+alternating beside it, two mixed columns with the rest of R1 and R3 and four fillers, then
+whole columns of R3A and R3B alternating, every resistor mirrored about the centre column.
+The input pair is a row of ABBA fingers with a dummy at each end. Every dummy and filler has
+all its terminals on one net, so LVS drops it. The core measures 194 x 323 um (the first
+drawing, with the units in rows, 232 x 392 um). signoff/bgr_core.toml checks DRC and LVS of
 the core and runs the tc bench with the core extracted and the other blocks as schematics.
 
-Its series wiring, as printed by the layout script from its drawn widths, is 375 and
-362 Ohm for R1A and R1B, 6.8 Ohm for R2 (0.062 % of R2) and 781 and 761 Ohm for R3A and
-R3B, mostly vias. The extraction is capacitance only, so no bench sees it. One tc run
-outside CI on the schematic (circuit of commit a741195), with these resistances inserted in series with each branch
-and a temperature coefficient of 3.9e-3/K (an estimate for the metal and vias, not a kit
-figure), moved VBG up by 1.6 mV at ff_hot and 4.5 mV at ss_cold and the TC from 17.1 to
-24.1 ppm/C at ss_cold and from 15.5 to 8.4 ppm/C at ff_hot (3.0 V): the straps tilt VBG
-upwards with temperature. The tc bench does not include them.
+Strap wiring. Each resistor's chain runs up one column and down the next, and every joint
+between two units is drawn alike: a Metal1 landing with 4 x 5 Via1 cuts across the unit's
+full width, Metal2, and the same landing back, either across the channel to the unit above
+or, at a turn, along a Metal2 lane over the units' bodies (Metal1 plates cover every unit
+alike from each contact bar to its middle). R2's bottom end is one such landing on a
+14 um trunk to Q2. VA and VB are sensed at Q1's strap and at R2's top bar, and VSSA's port
+is labelled on Q1's emitter strap. The script computes each branch's wiring from its drawn
+widths and the high-end sheet and cut resistances of the kit's Magic extraction rules:
+its joints, both ends, and Q1's and Q2's lines from the sense point through the cells'
+cuts, rows and straps to the port (a network solution of the emitter mesh and of R2's feed
+to the eight Q2 clusters). It prints each as a fraction of its resistor, counted as units
+times 3640 Ohm (rppd's 260 Ohm/sq over the drawn 28 x 2 um body), with Q1's line counted
+(1 + R1/R3) times with R1 and the difference of the two lines with R2, as VBG sees them,
+and stops above 0.1 % or above 10 % between the largest and the smallest fraction:
+
+| wiring | first drawing, Ohm | first drawing, % of the resistor | now, Ohm | now, % of the resistor |
+|---|---|---|---|---|
+| R1A | 375.2 | 0.396 | 66.5 | 0.0717 |
+| R1B | 362.3 | 0.383 | 66.6 | 0.0719 |
+| R2 | 6.78 | 0.062 | 7.65 | 0.0679 |
+| R3A | 781.1 | 0.141 | 383.6 | 0.0693 |
+| R3B | 761.2 | 0.138 | 386.3 | 0.0698 |
+| Q1's line | 21.7 | | 1.20 | |
+| Q2's line | 8.2 | | 0.96 | |
+
+The first drawing's fractions leave the two lines out; its lines are what the same network
+reads on its straps (the script of that drawing did not count them). The fractions now
+spread by 5.8 %; at Magic's typical and low-end resistances, where the cuts fall more than
+the metal, by 3.6 and 8.5 %. The extraction is capacitance only, so no CI bench sees the
+wiring. `make straps` (scripts/straps.tcl, outside CI) runs the tc bench on the schematic,
+plain and with the printed figures in series with each chain and with Q1's and Q2's
+emitters, each with a temperature coefficient of 3.9e-3/K (an estimate for the metal and
+vias, not a kit figure). In its run on the circuit of commit 3386f9a:
+
+| corner, VDDA | TC plain, ppm/C | TC with the straps, ppm/C | TC moved, ppm/C | VBG at 27 C moved, mV | TC with the first drawing's figures, ppm/C |
+|---|---|---|---|---|---|
+| tt, 3.0 V | 8.46 | 8.45 | -0.02 | +0.004 | 12.47 |
+| tt, 3.6 V | 8.39 | 8.38 | -0.01 | +0.003 | 12.63 |
+| ss_cold, 3.0 V | 16.00 | 16.02 | +0.02 | +0.005 | 27.34 |
+| ss_cold, 3.6 V | 16.10 | 16.11 | +0.01 | +0.004 | 27.43 |
+| ff_hot, 3.0 V | 15.69 | 15.67 | -0.02 | +0.004 | 6.89 |
+| ff_hot, 3.6 V | 15.48 | 15.46 | -0.02 | +0.003 | 7.06 |
+
+The last column comes from one run outside `make straps` with the first drawing's figures
+inserted the same way (its lines as above); it moved VBG at 27 C up by 2.3 to 2.8 mV. The
+straps no longer tilt VBG: the TC moves by 0.02 ppm/C at most, against up to 11.3 ppm/C.
+The CI benches still do not include them.
 
 ![bgr_core layout](doc/plots/bgr_core_layout.png)
 

@@ -267,3 +267,54 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   as the variable temperature.dat.
 - Fix: the file names are written model_cluster_{$temperature}.dat, which ngspice expands
   as intended.
+
+## Strap wiring of R1 six times R2's share
+
+- Seen: the first drawn core's layout script printed 375 and 362 Ohm of wiring for R1A and
+  R1B, 6.8 Ohm for R2 and 781 and 761 Ohm for R3A and R3B: 0.40, 0.062 and 0.14 % of the
+  resistors. On the schematic of the current circuit with them in series at 3.9e-3/K (and
+  Q1's and Q2's lines as the network below reads the old straps, 21.7 and 8.2 Ohm), the TC
+  went from 16.0 to 27.3 ppm/C at ss_cold and from 15.7 to 6.9 ppm/C at ff_hot (3.0 V).
+- Cause: a joint between units that were not neighbours took two Via1 arrays of four cuts
+  (5 Ohm each at the high-end cut resistance) on Metal1 stubs half a unit wide, while
+  neighbours joined on Metal1 alone; R1's units, spread along whole rows, joined over runs
+  of up to 65 um, and row changes took side jumpers with two more via levels. Per unit R1
+  carried three times R3's wiring, and R2 almost none but its ends. Q1's emitter and
+  collector lines, never counted, were 22 Ohm against 8 Ohm for Q2's eight clusters.
+- Fix: the units stand in columns, each chain up one column and down the next, so every
+  joint is one of two drawings with the same landings (4 x 5 Via1 cuts on the unit's full
+  width, Metal2, the same landing back): across the channel to the unit above, or along a
+  Metal2 lane over the units' bodies at a turn. R1 stands in the middle, next to R2, so no
+  joint runs far. The script counts each branch's joints, ends and Q1's and Q2's lines
+  (with a small network solution for the mesh) and stops above 0.1 % or 10 % spread.
+  Printed now: 0.068 to 0.072 %, spread 5.8 %; the TC moves by 0.02 ppm/C at most.
+
+## R2's share under the others' once the joints were alike
+
+- Seen: with every joint alike, R2's fraction stayed 15 to 35 % under R1's and R3's.
+- Cause: Q1's line against the mean of Q2's counts against R2 in the dVbe loop, and Q1,
+  one cluster where Q2 is eight in parallel, had 6.3 Ohm to VSSA's label at the left bus
+  against 3.4 Ohm. Where R2's end was then matched with a narrow trunk, the spread stayed
+  under 10 % only at the high-end corner: joints are mostly cuts (5 to 20 Ohm a cut over
+  Magic's corners), a trunk mostly metal (73 to 103 mOhm a square).
+- Fix: VSSA's label sits on Q1's emitter strap, where the emitters return by the
+  shortest way; the emitter rows, straps and lines are wider with 32 to 60 cuts a tap (Q1's
+  line 1.2 Ohm, Q2's 1.0 Ohm); R2's end is one landing like a joint's and a 14 um trunk.
+  The spread is 5.8, 3.6 and 8.5 % at the high-end, typical and low-end corners.
+
+## Wide Metal3 at 0.3 um from its neighbours
+
+- Seen: the kit's deck flagged M3.f three times on the redrawn core: the Q2 trunk beside
+  Q1's emitter strap and the wide VA riser beside the VB riser.
+- Cause: lines 10 um wide or more need 0.6 um over a run of 10 um (the deck's message reads
+  5.0 um, half the width it sizes by); the script placed everything 0.3 um apart.
+- Fix: both sit 0.6 um from their neighbours (WIDE_SPACE in layout/bgr_core.py).
+
+## Planted layout fault stopped the layout script
+
+- Seen: with tests/faults/cluster_on_va.patch applied, make gds stopped with "a node of
+  the wiring network floats" instead of drawing the faulty core for LVS.
+- Cause: the cluster the fault moves to VA has no cut on its row line, so R2's feed network
+  held its strap with no path to the trunk.
+- Fix: the feed is solved over the clusters the row lines reach; the fault again draws and
+  fails LVS (Q1 32 emitters, Q2 112).
