@@ -2,6 +2,8 @@
 .include benches/inc/buf_path.inc
 * the sparse solver with the settings of the noise bench: KLU lost these operating points
 .option sparse pivrel=1e-5 rshunt=1e15
+* the AC analysis keeps its operating point as a plot of its own
+.option keepopinfo
 
 * SUPPLIES
 vdda vdda_s 0 {vdd}
@@ -10,19 +12,18 @@ vddd vddd_s 0 {vddd}
 rddd vddd_s vddd 0.5
 
 .control
-* operating point at VBG's node; a parked bandgap writes no loop record, so the phase
-* margin then fails
-op
-let vbg_op_v = v(vbg)
-print vbg_op_v
 * closed loop H = OUT / MUXO of the unity follower; the post takes T = H / (1 - H)
 ac dec 40 10 100meg
 let h = v(test_out) / v(muxo)
 let hre = real(h)
 let him = imag(h)
+* operating point at VBG's node; a parked bandgap writes no loop record, so the phase
+* margin then fails
+let vbg_op_v = op1.v(vbg)
+print vbg_op_v
 set wr_singlescale
 set wr_vecnames
-if op1.vbg_op_v > 1.0
+if vbg_op_v > 1.0
   wrdata buf_loop.dat hre him
 end
 

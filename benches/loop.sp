@@ -7,6 +7,8 @@ vdda vdda_s 0 dc {vdd}
 rdda vdda_s vdda 0.5
 * the sparse solver with the settings of the noise bench: KLU lost these operating points
 .option sparse pivrel=1e-5 rshunt=1e15
+* each AC analysis keeps its operating point as a plot of its own
+.option keepopinfo
 xstart vbg kick va vdda vdda 0 bgr_start
 
 * probe: Vi from vbg (+) to the amplifier output, Ii into vbg
@@ -17,10 +19,9 @@ ii 0 vbg dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-op
-let vbg_op_v = v(vbg)
-print vbg_op_v
 ac dec 20 1 1g
+let vbg_op_v = op1.v(vbg)
+print vbg_op_v
 * offset gain 1/(beta_B - beta_A), from the core's divider at 1 Hz
 let one_over_beta = 1/real(vb[0]/vbg[0] - va[0]/vbg[0])
 print one_over_beta

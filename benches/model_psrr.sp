@@ -18,15 +18,16 @@ cvbg vbg 0 2p
 
 * the sparse solver with the settings of the noise bench
 .option sparse pivrel=1e-5 rshunt=1e15
+* the AC analysis keeps its operating point as a plot of its own
+.option keepopinfo
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-op
-let vbg_op_v = v(vbg)
-print vbg_op_v
 ac dec 10 10 100meg
+let vbg_op_v = op1.v(vbg)
+print vbg_op_v
 wrdata model_psrr.dat v(vbg)
 .endc
 .end

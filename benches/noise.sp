@@ -9,25 +9,26 @@
 * units' thermal nodes, which carry nothing with self-heating off, get a 1e15 Ohm shunt
 * (1 fA at 1 V) so that the matrix is not singular.
 .option sparse pivrel=1e-5 rshunt=1e15
+* the noise analysis keeps its operating point as a plot of its own
+.option keepopinfo
 
 .control
-* operating point at VBG's node, then the noise
-op
-let vbg_op_v = v(vbg)
-print vbg_op_v
 * a summary at every point gives each device's share, for the largest contributors
 noise v(vbg) vdda dec 20 10 10meg 1
 setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise_summary.txt all
+* operating point at VBG's node
+let vbg_op_v = op1.v(vbg)
+print vbg_op_v
 * 20 points a decade from 10 Hz: 1 kHz and 10 kHz are points 40 and 60
 let f_1k = real(frequency[40])
 let f_10k = real(frequency[60])
 let m_1k = onoise_spectrum[40]
 let m_10k = onoise_spectrum[60]
 * a macro parked at zero would be quiet: print nothing then
-if op1.vbg_op_v > 1.0 & abs(f_10k/10k - 1) < 1e-6 & abs(f_1k/1k - 1) < 1e-6
+if vbg_op_v > 1.0 & abs(f_10k/10k - 1) < 1e-6 & abs(f_1k/1k - 1) < 1e-6
   let vn_10k_nv = 1e9*m_10k
   let vn_1k_nv = 1e9*m_1k
   print vn_10k_nv vn_1k_nv

@@ -6,17 +6,18 @@
 .include benches/inc/logic_held.inc
 * the sparse solver with the settings of the noise bench: KLU lost these operating points
 .option sparse pivrel=1e-5 rshunt=1e15
+* the AC analysis keeps its operating point as a plot of its own
+.option keepopinfo
 
 .control
-* operating point at VBG's node, then the ripple
-op
-let vbg_op_v = v(vbg)
-print vbg_op_v
 ac dec 20 10 100meg
+* operating point at VBG's node
+let vbg_op_v = op1.v(vbg)
+print vbg_op_v
 meas ac m_10k find vdb(vbg) at=10k
 meas ac m_1m find vdb(vbg) at=1meg
 * a macro parked at zero would show no ripple: print nothing then
-if op1.vbg_op_v > 1.0
+if vbg_op_v > 1.0
   let psrr_10k_db = -m_10k
   let psrr_1m_db = -m_1m
   print psrr_10k_db psrr_1m_db
