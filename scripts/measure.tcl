@@ -493,14 +493,13 @@ proc measure::last_crossing {times values edge level from to} {
     return $found
 }
 
-# Time from start after which the signal stays within band of its settled value, the mean
-# over the last hold of [start, end]. A signal that leaves the band inside that hold has
-# not settled, and fails.
-proc measure::band_settle {times signal start end band hold} {
+# Settled value of a window [start, end]: the mean over its last hold, which must hold at
+# least 3 points.
+proc measure::held_value {times signal start end hold} {
     same_length $times $signal
     rising $times "time" 0
-    if {!($band > 0 && $hold > 0 && $start < $end - $hold)} {
-        error "band $band, hold $hold and window $start to $end do not fit"
+    if {!($hold > 0 && $start < $end - $hold)} {
+        error "hold $hold and window $start to $end do not fit"
     }
     if {$start < [lindex $times 0] || $end > [lindex $times end]} {
         error "window $start to $end reaches outside the record [lindex $times 0] to [lindex $times end]"
@@ -515,7 +514,18 @@ proc measure::band_settle {times signal start end band hold} {
     if {$held < 3} {
         error "the hold $from to $end holds $held points, fewer than 3"
     }
-    set settled [window_mean $times $signal $from $end]
+    window_mean $times $signal $from $end
+}
+
+# Time from start after which the signal stays within band of its settled value, the mean
+# over the last hold of [start, end]. A signal that leaves the band inside that hold has
+# not settled, and fails.
+proc measure::band_settle {times signal start end band hold} {
+    if {!($band > 0)} {
+        error "band $band, hold $hold and window $start to $end do not fit"
+    }
+    set settled [held_value $times $signal $start $end $hold]
+    set from [expr {$end - $hold}]
 
     # last excursion inside the window
     set last -1
@@ -542,6 +552,26 @@ proc measure::band_settle {times signal start end band hold} {
         error "not settled: outside the band until [format %.4g $exit] s, inside the last [format %.3g $hold] s before [format %.4g $end] s"
     }
     return [expr {$exit - $start}]
+}
+
+# Largest excursion above the settled value (held_value) over [start, end], the window's
+# ends interpolated. The hold lies inside the window, so only rounding can take it below
+# zero, and it is floored there.
+proc measure::overshoot {times signal start end hold} {
+    foreach value $signal {
+        if {![string is double -strict $value] || $value != $value} {
+            error "value is not a number: '$value'"
+        }
+    }
+    set settled [held_value $times $signal $start $end $hold]
+    set highest [interpolate $times $signal $start]
+    foreach time $times value $signal {
+        if {$time > $start && $time < $end} {
+            set highest [expr {max($highest, $value)}]
+        }
+    }
+    set highest [expr {max($highest, [interpolate $times $signal $end])}]
+    return [expr {max(0.0, $highest - $settled)}]
 }
 
 # PEAK

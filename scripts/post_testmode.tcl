@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-# TEST_OUT settling after a select: band and the hold that proves it
+# TEST_OUT after a select: settling band, and the hold whose mean is the settled value for
+# both the settling time and the peak above it
 set band 0.5e-3
 set hold 10e-6
 
@@ -33,6 +34,13 @@ measure::post {
         set edge [measure::last_crossing $times $clock rise $level $from $to]
         set settle [measure::band_settle $times $output $edge $to $band $hold]
         dict set figures settle_${selection}_us [expr {1e6 * $settle}]
+
+        # TEST_OUT above its settled value, each select and the worst of them
+        set peak [expr {1e3 * [measure::overshoot $times $output $edge $to $hold]}]
+        dict set figures peak_${selection}_mv $peak
+        if {![dict exists $figures test_out_peak_mv] || $peak > [dict get $figures test_out_peak_mv]} {
+            dict set figures test_out_peak_mv $peak
+        }
     }
     set figures
 }

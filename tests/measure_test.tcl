@@ -109,6 +109,21 @@ proc first_order_settle {band} {
 set settle_select_vbg [first_order_settle 0.5e-3]
 set settle_select_vbe [expr {80.25 - 69.55}]
 
+# peak above the settled value: in testmode_select the VBG frame ends 1.2 (0.2 (e^-10 -
+# e^-15) - e^-15) V above its mean over 40 to 50 us, and the Vbe1 frame's 1 mV bump sits on
+# the first order's tail, (v70 - 0.6) e^-10, where v70 is the decayed VBG level at 70 us
+set v70_select [expr {1.2 * (1 - exp(-30.5 / 2.0)) * exp(-19.5 / 3.0)}]
+set peak_select_vbg [expr {1e3 * 1.2 * (0.2 * (exp(-10) - exp(-15)) - exp(-15))}]
+set peak_select_vbe [expr {1e3 * (1e-3 + ($v70_select - 0.6) * exp(-10))}]
+# testmode_peak: a 0.2 V bump 3 us after a 0.5 us first order to 1.2 V; after the Vbe1
+# select a 80 mV dip, then a 30 mV bump 5 us after a 0.5 us first order to 0.6 V
+set v70_peak [expr {1.2 * (1 - exp(-30.5 / 0.5)) * exp(-19.5 / 3.0)}]
+set peak_big_vbg [expr {1e3 * (0.2 - 1.2 * exp(-6))}]
+set peak_big_vbe [expr {1e3 * (0.03 + ($v70_peak - 0.6) * exp(-10))}]
+# its settling: the 0.3 V dip at 30 us and the 30 mV bump at 75 us leave the 0.5 mV band
+set settle_peak_vbg [expr {30 + 0.5 * (1 - 0.5 / 300) - 19.55}]
+set settle_peak_vbe [expr {75 + 0.5 * (1 - 0.5 / 30) - 69.55}]
+
 # peaks: the ramp case is highest at its last point, the PD case at the top of its bump
 set peak_ramp [expr {1.2 * (1 - exp(-195.0 / 4))}]
 set peak_pd [expr {1.2 * (1 - exp(-57.0 / 2)) + 0.024}]
@@ -185,6 +200,27 @@ section "band_settle" {
     fails "band_settle: hold longer than the window" {measure::band_settle $times $output 19.55e-6 25e-6 0.5e-3 10e-6} "*do not fit*"
     fails "band_settle: window past the record" {measure::band_settle $times $output 19.55e-6 120e-6 0.5e-3 10e-6} "*outside the record*"
     fails "band_settle: zero band" {measure::band_settle $times $output 19.55e-6 50e-6 0 10e-6} "*do not fit*"
+}
+
+# OVERSHOOT
+
+section "overshoot" {
+    set data [load testmode_peak.dat]
+    set times [measure::scale $data time]
+    set output [measure::column $data test_out]
+    near "overshoot: bump on a first order (mV)" {expr {1e3 * [measure::overshoot $times $output 19.55e-6 50e-6 10e-6]}} $peak_big_vbg 0.01
+    near "overshoot: a larger dip does not count (mV)" {expr {1e3 * [measure::overshoot $times $output 69.55e-6 100e-6 10e-6]}} $peak_big_vbe 0.01
+    near "overshoot: shorter hold, same settled value (mV)" {expr {1e3 * [measure::overshoot $times $output 19.55e-6 50e-6 5e-6]}} $peak_big_vbg 0.01
+    near "overshoot: known points" {measure::overshoot {0 1 2 3 4 5} {0.0 1.5 1.1 1.0 1.0 1.0} 0 5 2} 0.5 1e-12
+    near "overshoot: dip only" {measure::overshoot {0 1 2 3 4 5} {1.0 0.4 1.0 1.0 1.0 1.0} 0 5 2} 0.0 1e-12
+    near "overshoot: flat record, not below zero" {measure::overshoot {0 0.1 0.2 0.3 0.4 0.5 0.6} {0.7 0.7 0.7 0.7 0.7 0.7 0.7} 0 0.6 0.3} 0.0 0
+    near "overshoot: peak at the window's start, interpolated" {measure::overshoot {0 1 2 3 4 5} {2.0 1.0 1.0 1.0 1.0 1.0} 0.5 5 2} 0.5 1e-12
+    near "overshoot: settled value from the hold, not the record's end" {measure::overshoot {0 1 2 3 4 5 6} {1.0 1.2 1.0 1.0 1.0 1.0 3.0} 0 5 2} 0.2 1e-12
+    fails "overshoot: garbled value" {measure::overshoot {0 1 2 3} {1.0 1.1V 1.0 1.0} 0 3 2} "*not a number*"
+    fails "overshoot: hold longer than the window" {measure::overshoot $times $output 19.55e-6 25e-6 10e-6} "*do not fit*"
+    fails "overshoot: window past the record" {measure::overshoot $times $output 19.55e-6 120e-6 10e-6} "*outside the record*"
+    fails "overshoot: hold of two points" {measure::overshoot {0 1 2 3} {1.0 1.1 1.0 1.0} 0 3 1.5} "*fewer than 3*"
+    fails "overshoot: columns differ in length" {measure::overshoot {0 1 2 3} {1.0 1.1 1.0} 0 3 2} "*differ in length*"
 }
 
 # PEAK
@@ -296,10 +332,19 @@ section "post scripts" {
     post_fails "post_testmode: short window" [post post_testmode.tcl glitch_dip.dat vbg 20e-6 20.6e-6 100e-6] "*fewer than 3*"
     post_fails "post_testmode: wrong signal" [post post_testmode.tcl glitch_dip.dat vout 20e-6 40e-6 100e-6] "*no column vout*"
     set selections {vbg 10e-6 50e-6 vbe 60e-6 100e-6}
-    figures "post_testmode: glitch and both selections" [post post_testmode.tcl testmode_select.dat vbg 2e-6 8e-6 100e-6 {*}$selections] \
-        [dict create vbg_glitch_pct {0.1 0.001} settle_vbg_us [list $settle_select_vbg 0.02] settle_vbe_us [list $settle_select_vbe 0.02]]
-    figures "post_testmode: selections in the other order" [post post_testmode.tcl testmode_select.dat vbg 2e-6 8e-6 100e-6 {*}[lrange $selections 3 5] {*}[lrange $selections 0 2]] \
-        [dict create vbg_glitch_pct {0.1 0.001} settle_vbg_us [list $settle_select_vbg 0.02] settle_vbe_us [list $settle_select_vbe 0.02]]
+    set select_figures [dict create vbg_glitch_pct {0.1 0.001} settle_vbg_us [list $settle_select_vbg 0.02] settle_vbe_us [list $settle_select_vbe 0.02] \
+        peak_vbg_mv [list $peak_select_vbg 1e-4] peak_vbe_mv [list $peak_select_vbe 1e-3] test_out_peak_mv [list $peak_select_vbe 1e-3]]
+    figures "post_testmode: glitch and both selections" [post post_testmode.tcl testmode_select.dat vbg 2e-6 8e-6 100e-6 {*}$selections] $select_figures
+    figures "post_testmode: selections in the other order" [post post_testmode.tcl testmode_select.dat vbg 2e-6 8e-6 100e-6 {*}[lrange $selections 3 5] {*}[lrange $selections 0 2]] $select_figures
+    # worst peak: the Vbe1 select's above, the VBG select's in testmode_peak, each in both orders
+    set peak_figures [dict create vbg_glitch_pct {0 1e-9} settle_vbg_us [list $settle_peak_vbg 0.02] settle_vbe_us [list $settle_peak_vbe 0.02] \
+        peak_vbg_mv [list $peak_big_vbg 0.01] peak_vbe_mv [list $peak_big_vbe 0.01] test_out_peak_mv [list $peak_big_vbg 0.01]]
+    figures "post_testmode: peak, VBG select the worst" [post post_testmode.tcl testmode_peak.dat vbg 2e-6 8e-6 100e-6 {*}$selections] $peak_figures
+    figures "post_testmode: peak, VBG select the worst, other order" [post post_testmode.tcl testmode_peak.dat vbg 2e-6 8e-6 100e-6 {*}[lrange $selections 3 5] {*}[lrange $selections 0 2]] $peak_figures
+    figures "post_testmode: peak of one selection" [post post_testmode.tcl testmode_peak.dat vbg 2e-6 8e-6 100e-6 {*}[lrange $selections 3 5]] \
+        [dict create vbg_glitch_pct {0 1e-9} settle_vbe_us [list $settle_peak_vbe 0.02] peak_vbe_mv [list $peak_big_vbe 0.01] test_out_peak_mv [list $peak_big_vbe 0.01]]
+    post_fails "post_testmode: garbled record" [post post_testmode.tcl bad_text.dat vbg 2e-6 8e-6 100e-6 {*}$selections] "*not a number*"
+    post_fails "post_testmode: missing record" [post post_testmode.tcl nothere.dat vbg 2e-6 8e-6 100e-6 {*}$selections] "*no data file*"
     post_fails "post_testmode: Vbe1 never settles" [post post_testmode.tcl testmode_slow.dat vbg 2e-6 8e-6 100e-6 {*}$selections] "*not settled*"
     post_fails "post_testmode: frame without TCK" [post post_testmode.tcl testmode_select.dat vbg 2e-6 8e-6 100e-6 vbg 25e-6 50e-6] "*no rise crossing*"
     post_fails "post_testmode: frame window reversed" [post post_testmode.tcl testmode_select.dat vbg 2e-6 8e-6 100e-6 vbg 50e-6 10e-6] "*no rise crossing*"

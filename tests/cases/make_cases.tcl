@@ -161,6 +161,37 @@ proc testmode_case {name tau} {
 testmode_case testmode_select.dat 1e-6
 testmode_case testmode_slow.dat 8e-6
 
+# TEST_OUT PEAK
+# Same frames. After the VBG select TEST_OUT rises to 1.2 V (tau 0.5 us from 20 us) with a
+# 0.2 V bump at 23 us: 0.2 - 1.2 exp(-6) V above its settled value. After the Vbe1 select
+# it goes to 0.6 V (tau 0.5 us from 70 us) with a 80 mV dip at 72 us and a 30 mV bump at
+# 75 us: the bump only, 30 mV less the first order's tail there. A dip in the VBG frame
+# at 30 us, 0.3 V, lies below the settled value and does not count.
+proc test_out_peak {time} {
+    if {$time < 20e-6} {
+        return 0.0
+    }
+    if {$time < 50.5e-6} {
+        return [expr {1.2 * (1 - exp(-($time - 20e-6) / 0.5e-6)) + [triangle $time 23e-6 1e-6 0.2]
+            - [triangle $time 30e-6 0.5e-6 0.3]}]
+    }
+    set start [expr {1.2 * (1 - exp(-30.5 / 0.5))}]
+    set low [expr {$start * exp(-($time - 50.5e-6) / 3e-6)}]
+    if {$time < 70e-6} {
+        return $low
+    }
+    set start [expr {$start * exp(-19.5 / 3.0)}]
+    expr {0.6 + ($start - 0.6) * exp(-($time - 70e-6) / 0.5e-6)
+        - [triangle $time 72e-6 0.5e-6 0.08] + [triangle $time 75e-6 0.5e-6 0.03]}
+}
+
+set rows {}
+for {set index 0} {$index <= 1000} {incr index} {
+    set time [expr {$index * 0.1e-6}]
+    lappend rows [list $time 1.2 [test_out_peak $time] [tck_wave $time {10e-6 50e-6 60e-6}]]
+}
+write_case testmode_peak.dat {time vbg test_out tck} $rows
+
 # BOX TC
 # tc_cap: 1.2 - 2e-6 (T - 40)^2, lowest at -40 C. tc_cup: 1.19 + 1.5e-6 (T - 10)^2,
 # highest at 105 C. tc_short stops at 100 C.
