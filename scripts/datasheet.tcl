@@ -324,6 +324,8 @@ proc sheet::procedure {report} {
         dict set peaks $corner [measure::peak [measure::scale $data time] [measure::column $data test_out]]
     }
     lassign [worst $peaks] peak peak_corner
+    lassign [worst [complete [at_corners $report testmode.test_out_peak_mv] testmode.test_out_peak_mv]] \
+        above above_corner
     set text "1. Power VDDA and VDDD with PD = 0, TRST_N = 0 and TCK = 0, and wait 50 us, the
    specification's start-up limit, for VBG to settle (the largest settling time of the
    run is [format %.2f $settle_start] us, $where_start).
@@ -345,9 +347,13 @@ the VBG frame and the Vbe1 frame 4 us after the off frame; other spacing was not
 The test path runs from nominal devices there, and TEST_OUT reads within 0.5 mV only of its own
 settled value, which differs from the node by the test-path error.
 
-On the select, TEST_OUT overshoots before it settles, to [format %.3f $peak] V at $peak_corner (testmode
-record, in the curves above), above the 1.3 V top of the pad's range for a few microseconds. A
-tester input on TEST_OUT must tolerate that peak."
+After a select, TEST_OUT rises at most [format %.1f $above] mV above its settled value ($above_corner,
+the test_out_peak row). Its highest level in the run is [format %.3f $peak] V at $peak_corner"
+    if {$peak > 1.3} {
+        append text ", above the 1.3 V top of\nthe pad's range, and a tester input on TEST_OUT must tolerate it."
+    } else {
+        append text ", inside the pad's\n0 to 1.3 V."
+    }
     return $text
 }
 

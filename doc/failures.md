@@ -267,3 +267,48 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   as the variable temperature.dat.
 - Fix: the file names are written model_cluster_{$temperature}.dat, which ngspice expands
   as intended.
+
+## TEST_OUT overshoot on a select, mended in tbuf
+
+- Seen: the overshoot of the note above, measured once the testmode bench printed it
+  (test_out_peak_mv, from the select's last rising TCK to the next frame): 253, 264 and
+  245 mV above the settled value at tt, ss_cold and ff_hot (schematic), worst after the
+  Vbe1 select.
+- Cause, three parts. The output stage slews 30 pF at M7's current less the pad's, slower
+  than the tail can push through CC, so the first stage pulls M6's gate (X) to about 0.1 V,
+  0.55 V under its operating level, and its recovery through CC lets OUT run on. At every
+  entry X starts at VSSA while M7 comes up with PBT, so OUT, left near 0.3 V after the
+  VBG select, is driven up before the loop holds it. And at ff_hot, while the Vbe1 gate of
+  tmux is still closing, the pair's tail follows OUT and M2's gate capacitance to its well,
+  then on TAIL, lifts MUXO from 0.52 to 0.64 V: in a check with M2's gate driven from an
+  ideal buffer, outside the design, the Vbe1 peak at ff_hot fell from 245 to 146 mV.
+- Attempts, each on the testmode bench, schematic (peaks after the VBG and Vbe1 selects):
+  1. CC 2.4 to 4.8 pF alone: 125 and 274 mV at tt. M7 doubled alone: 123 and 302 mV at tt.
+  2. A clamp on X after bgr_amp's, biased by one unit of PBT (MR1 32/1 um, MR2 40/2 um,
+     MCL 4/2 um): 39 and 53 mV at tt, 25 and 33 at ss_cold, 57 and 112 at ff_hot, with the
+     TEST_OUT error 0.2 to 0.6 mV higher. With MCL ten times wider, 7 and 17 mV at tt but a
+     TEST_OUT error of 3.4 mV: that clamp conducts at the operating point. The clamp's
+     gate follows PBT, which takes about 2 us to settle on M7's gate area, too late for the
+     Vbe1 entry.
+  3. The same clamp with the pair's wells on VDDA: MUXO no longer lifted, 58 and 50 mV at
+     ff_hot.
+  4. M7 at a shorter l (5 or 2 um), so that PBT settles sooner: with the wells on TAIL,
+     MUXO rose up to 0.86 V at tt (Vbe1 peak 167 to 224 mV); with the wells on VDDA and
+     M7 at 48 uA, l = 5 um, 0 mV at tt but 72 mV at ff_hot, M7 driving OUT up before X.
+  5. M7's gate fed from PBT through a long PMOS, to power M7 after the clamp: 30 to 41 mV
+     at ff_hot, settling up to 12.9 us.
+  6. The clamp's gate fed by a starved PMOS on TENL, up within 0.2 us of the header
+     instead of with PBT: Vbe1 21 to 23 mV at ff_hot, but the VBG select 29 to 65 mV, X held
+     0.15 to 0.25 V under its operating level through the slew, and 1.5 mV of TEST_OUT error
+     for the strongest.
+- Fix: attempt 6 with CC at 4.8 pF and the pair's wells on VDDA. The tail into CC now
+  slews about as fast as M7 pulls OUT up, so X falls little while OUT rises, and the clamp
+  lifts X at entry. With MCL 4/2 um the peaks were 0.6 to 7.4 mV but the TEST_OUT error at
+  ss_cold 1.58 mV; with MCL 1/2 um 0.62 mV and 25.7 mV at ff_hot. The final clamp has MCL
+  4/1 um on MR2 160/1 um and MR1 64/1 um (1/10 to 1/32 of M6's current density), carries
+  0.13 to 1.2 nA at the operating point with VBG selected, and MGR holds its gate at VSSA
+  with test mode off. On the schematic the worst peak is 14.9 mV (ff_hot, Vbe1 select),
+  settling to 0.5 mV takes 4.3 to 8.2 us (8.3 before), the TEST_OUT error is at most
+  0.43 mV, and the buffer's phase margin is 77.5 to 81.6 deg (63.6 to 69.0 before). The wells
+  cost headroom: the tail source M5 keeps 0.60 V at ss_cold with VBG selected (0.86 V
+  before), against its 0.31 V saturation voltage.
