@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design against the specification. Findings 1 to 10 are
 those of the design review of the plan; R2.1 and R2.2 come from a second reading of it.
-Findings 11 to 15 come from the review of the drawn core, the model and CI time. M1 to M6
-come from the review of the first cut on the schematic.
+Findings 11 to 15 come from the review of the drawn core, the model and CI time, and 16
+to 21 from the review of the macro on its drawn core, its output current and its supply
+rejection. M1 to M6 come from the review of the first cut on the schematic.
 Each fix was taken into the plan and then into the circuit. The last column names the
 bench or run that covers the fix. Benches in it run at every corner in CI unless the
 column says otherwise.
@@ -129,7 +130,8 @@ column says otherwise.
      - The model bench prints the model's own box TC and VBG at 27 C, with project rows
        model_tc (75 ppm/C) and model_vbg (1.15 to 1.25 V).
      - The planted fault model_cluster (tests/faults/model_cluster.patch: one Q2 cluster
-       dropped from the schematic, 7:1) fails model_tc at every corner; err_mv stays met.
+       tied off as dummies in the drawing and left out of the schematic, 7:1) fails
+       model_tc at every corner; err_mv stays met.
    * - 13
      - The ratios lived as single-device lengths in the schematic and as a constant in the
        tc script; drawn units need whole counts, and LVS does not compare resistor bodies,
@@ -140,8 +142,8 @@ column says otherwise.
        tc bench's PTAT formula. R2 is 3 units, so R1 is 26 units (R1/R2 = 8.67) and R3 was
        re-solved to 152 units for the corners (M3).
      - make test regenerates the schematic and compares it with the committed one; tc on
-       the schematic (signoff/fieref.toml) and on the extraction (signoff/bgr_core.toml)
-       give the same figures at every corner.
+       the extraction less its shorted dummies (signoff/fieref.toml) and with them
+       (signoff/bgr_core.toml) at every corner.
    * - 14
      - Capacitance-only extraction hides strap resistance in series with the resistors.
      - serious
@@ -160,6 +162,58 @@ column says otherwise.
        temperature grid in one session; the transient benches use KLU; one extracted TC
        sweep at ss_cold was timed first (about 10 s a point).
      - CI wall time recorded in README.
+   * - 16
+     - Once a block is drawn its devices are renumbered in the extraction, so decks that
+       read VBG's operating point from MN6's vds, or the source and MN6 currents from their
+       devices, and the model's search for the core's devices by name, lose their figures.
+     - serious
+     - No deck reads a device inside a block. The AC and noise benches keep their own
+       analysis's operating point (option keepopinfo) and read VBG at its node; bgr_amp has
+       a port of its own for the output source's drain, and the top level joins it and the
+       second stage to VBG through 0 V probes (vsource, vstage), which tc reads; the model
+       bench and the noise bench find the core's devices by what they connect to.
+     - Every fieref.toml bench at every corner, on the extracted core; tests/model_test.tcl
+       (an extraction-like netlist with renumbered devices and split fingers).
+   * - 17
+     - A 2 uA load at ss_cold leaves MN6 1.5 of its 3.5 uA, D1 falls towards the clamp's
+       level and MCL sources into D1, so the clamp sets the droop (9.7 mV at 2 uA); a
+       stronger source charges VBG faster after the release.
+     - serious
+     - @LOAD_FIX@
+     - load (rows load_source and load_sink) at every corner; the peak rows in CI and
+       pd_release and vddd_loss at ss, -40 C, 3.6 V (make crossings).
+   * - 18
+     - A push-pull output: PD pulls D1 to VSSA, which would turn a source driven from the
+       second stage fully on (about 1.7 mA into MNPD2).
+     - serious
+     - No push-pull output; the output source stays a PTAT mirror of the bias.
+     - pd_release rows pd_idda and pd_off_vbg at every corner.
+   * - 19
+     - PSRR has a trough of 24.5 dB near 300 kHz, where pixel readout puts its row-rate
+       ripple; a MIM on PB delays the clamp and the start-up, and more CF alone needs about
+       280 pF.
+     - minor
+     - @PSRR_FIX@
+     - psrr prints psrr_min_db and its frequency over 10 Hz to 10 MHz (row psrr_band), with
+       noise, loop and the peak rows.
+   * - 20
+     - Strap arithmetic: a chain of n units has n - 1 joints and two ends, R2's wiring is
+       nearly all ends, and Q1's and Q2's emitter lines sit in the dVbe loop.
+     - minor
+     - Covered with finding 14: every joint drawn alike, units in columns so that joints
+       join units of one column, Q1's and Q2's lines counted, fractions within 10 %.
+     - make gds (the script stops on a fraction of 0.1 % or more or a spread over 10 %);
+       make straps (outside CI).
+   * - 21
+     - TEST_OUT overshoots by 0.15 to 0.27 V after each select: the buffer slews from
+       MUXO's hold level at VSSA and M6's gate is driven to VSSA.
+     - minor
+     - A clamp on M6's gate (MCL from VH, a replica MR1 of M6 at a tenth of its density
+       and a level shift MR2, fed at once by a starved PMOS when the header turns on),
+       CC doubled to 4.8 pF, and the input pair's wells on VDDA so that MUXO is not lifted
+       through M2's gate while the Vbe1 gate closes.
+     - testmode prints test_out_peak_mv (row test_out_peak, 50 mV) at every corner, and
+       settle_vbg_us and settle_vbe_us for the tester's waits.
    * - M1
      - Noise at ff_hot read 536 nV/rtHz against 600, an 11 % margin.
      - minor
