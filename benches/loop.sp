@@ -5,8 +5,9 @@
 .include benches/inc/leaves.inc
 vdda vdda_s 0 dc {vdd}
 rdda vdda_s vdda 0.5
-* the sparse solver with the settings of the noise bench: KLU lost these operating points
-.option sparse pivrel=1e-5 rshunt=1e15
+* KLU, as for the transients, from the settled node sets; the rppd units' thermal nodes
+* get the noise bench's 1e15 Ohm shunt
+.option rshunt=1e15
 * each AC analysis keeps its operating point as a plot of its own
 .option keepopinfo
 xstart vbg kick va vdda vdda 0 bgr_start

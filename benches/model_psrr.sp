@@ -16,8 +16,9 @@ xbias pb pc nb pbt kick tenh pdh pdl vdda 0 bgr_bias
 xstart vbg kick va pdl vdda 0 bgr_start
 cvbg vbg 0 2p
 
-* the sparse solver with the settings of the noise bench
-.option sparse pivrel=1e-5 rshunt=1e15
+* KLU, as for the transients, from the settled node sets; the rppd units' thermal nodes
+* get the noise bench's 1e15 Ohm shunt
+.option rshunt=1e15
 * the AC analysis keeps its operating point as a plot of its own
 .option keepopinfo
 

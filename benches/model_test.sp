@@ -7,8 +7,9 @@ vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 0.5
 .include benches/inc/model_test_blocks.inc
 
-* the sparse solver with the settings of the noise bench
-.option sparse pivrel=1e-5 rshunt=1e15
+* KLU, as for the transients, from the settled node sets; the rppd units' thermal nodes
+* get the noise bench's 1e15 Ohm shunt
+.option rshunt=1e15
 
 .control
 set wr_singlescale

@@ -4,8 +4,9 @@
 .include benches/inc/mission_pins.inc
 .include benches/inc/dut.inc
 .include benches/inc/logic_held.inc
-* the sparse solver with the settings of the noise bench: KLU lost these operating points
-.option sparse pivrel=1e-5 rshunt=1e15
+* KLU, as for the transients, from the settled node sets; the rppd units' thermal nodes
+* get the noise bench's 1e15 Ohm shunt
+.option rshunt=1e15
 * the AC analysis keeps its operating point as a plot of its own
 .option keepopinfo
 
