@@ -8,6 +8,9 @@ vinj inj inj_m dc 0
 rinj inj_m va 1m
 vforce vbg_f 0 dc 0
 rforce vbg_f vbg 1
+* the rppd units' thermal nodes get the noise bench's 1e15 Ohm shunt: without it KLU lost
+* the sweep's second point at ss_cold on the extracted core
+.option rshunt=1e15
 
 .control
 * The sweep runs downwards from the operating region, where the first point converges at

@@ -378,3 +378,13 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   0.43 mV, and the buffer's phase margin is 77.5 to 81.6 deg (63.6 to 69.0 before). The wells
   cost headroom: the tail source M5 keeps 0.60 V at ss_cold with VBG selected (0.86 V
   before), against its 0.31 V saturation voltage.
+
+## Forced-VBG sweep lost at ss_cold on the extracted core
+
+- Seen: startup_dc at ss_cold stopped at its second point (VBG forced to 1.28 V) with
+  "timestep too small" on a Q1 instance; gmin stepping, source stepping and the transient
+  operating point all failed.
+- Cause: the rppd units' thermal nodes carry nothing and leave the KLU matrix nearly
+  singular, as they did for the small-signal decks.
+- Fix: the deck gives every node the 1e15 Ohm shunt of the small-signal decks (1 fA at
+  1 V). The sweep then runs in 10 s at ss_cold with the same figures as the sparse solver.
