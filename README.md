@@ -14,7 +14,9 @@ core's own load; a clamp holds the second stage's gate near its threshold throug
 start-up, so VBG does not overshoot the 1.2 V domain. The test logic is synthesisable
 SystemVerilog behind four non-latching level shifters, taken through the stock OpenROAD
 flow, and a real-number SystemVerilog model, fitted at each corner to block simulations,
-stands for the macro in the logic's bench and in long records.
+stands for the macro in the logic's bench and in long records. bgr_core is drawn, and every
+bench of the whole macro simulates its extraction; the other six blocks are still
+schematics.
 
 ## Block diagram
 
@@ -238,6 +240,16 @@ inserted the same way (its lines as above); it moved VBG at 27 C up by 2.3 to 2.
 straps no longer tilt VBG: the TC moves by 0.02 ppm/C at most, against up to 11.3 ppm/C.
 The CI benches still do not include them.
 
+Simulation netlist. signoff's extraction of the core (`signoff extract`, Magic,
+capacitance only) keeps every dummy, and ngspice starts each bipolar junction at its
+critical voltage, so the 52 dummy HBTs with every terminal on VSSA defeat the whole
+macro's operating point. `make pex` writes build/pex/bgr_core.spice from that netlist with
+scripts/dummies.tcl, which drops exactly the devices whose every terminal sits on one net
+(52 npn13G2, 16 rppd and 2 PMOS, as LVS drops them) and nothing else, and fails unless the
+count of each kind equals the dummies that layout/bgr_core.py reports it drew. The layout
+keeps every dummy. signoff/fieref.toml simulates this netlist in every bench
+(`extracted`), and signoff/bgr_core.toml Magic's netlist with its dummies.
+
 ![bgr_core layout](doc/plots/bgr_core_layout.png)
 
 The layout plot is rendered in batch by the same script (`make layout-plot`).
@@ -254,7 +266,9 @@ G Vos; VDDA and its ripple through a first-order supply path; power-down; and th
 as gain and offset, driving TEST_OUT only in test mode. Its defaults are the fits at tt.
 
 The command bench `model` (scripts/model_bench.tcl, `make model` at tt) fits these
-parameters at its corner from block simulations whose devices it takes from the netlist:
+parameters at its corner from block simulations whose devices it takes from the netlist
+that the bench simulates, the core's extraction, by what they connect to (Q1's and Q2's
+instances, the unit of R2 at VC, the input pair's fingers):
 one 16-instance cluster and the Q1/Q2 pair over 2 to 12 uA and -40 to 105 C, one rppd unit,
 an open-loop DC sweep of bgr_amp with the core's input pair, an AC run of the bandgap
 blocks, and a DC sweep of tmux and tbuf. It then runs the model in Icarus over the tc
@@ -296,6 +310,8 @@ the flow's own `make lvs` is not used.
 ```
 make          # netlists from the schematics, the logic, the core's GDS, then the typical top bench
 make gds      # build/gds/bgr_core.gds from layout/bgr_core.py and the count list
+make pex      # build/pex/bgr_core.spice: the core's extraction less its shorted dummies, for simulation
+make straps   # the tc bench with the printed strap wiring in series, at tt, ss_cold and ff_hot (outside CI)
 make test     # CI's check: unit tests, the logic bench, the core's own rule check, then signoff on each configuration
 make model    # the model bench at tt: block fits, the model in Icarus, the macro on transistors
 make flow     # the test logic through the stock OpenROAD flow, timed at the slow and fast corners
