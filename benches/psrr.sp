@@ -18,6 +18,22 @@ if vbg_op_v > 1.0
   let psrr_10k_db = -m_10k
   let psrr_1m_db = -m_1m
   print psrr_10k_db psrr_1m_db
+  * the trough: lowest rejection from 10 Hz to 10 MHz over the 20 points a decade
+  let psrr_all = -vdb(vbg)
+  let psrr_min_db = 1e9
+  let psrr_min_hz = 0
+  let k = 0
+  while k < length(psrr_all)
+    let f_k = real(frequency[k])
+    if f_k > 9.99 & f_k < 10.01meg & psrr_all[k] < psrr_min_db
+      let psrr_min_db = psrr_all[k]
+      let psrr_min_hz = f_k
+    end
+    let k = k + 1
+  end
+  if psrr_min_hz > 0
+    print psrr_min_db psrr_min_hz
+  end
   set wr_singlescale
   set wr_vecnames
   let psrr_db = -vdb(vbg)
