@@ -197,6 +197,10 @@ set characteristics {
     {"TC, box, -40 to 105 C, VDDA 3.6 V" core tc.tc_ppm vdd=3.6 3 1 ppm/C "75 (35 stretch)" "extracted core, dummies kept"}
     {"PSRR from VDDA, 10 kHz" macro psrr.psrr_10k_db "" 3 1 dB "at least 40" "extracted core"}
     {"PSRR from VDDA, 1 MHz" macro psrr.psrr_1m_db "" 3 1 dB "at least 20 (stretch)" "extracted core"}
+    {"PSRR from VDDA, lowest from 10 Hz to 10 MHz" macro psrr.psrr_min_db "" 3 1 dB "40 (project row, open)" "extracted core"}
+    {"frequency of the lowest PSRR" macro psrr.psrr_min_hz "" 3 1e-3 kHz "" "extracted core"}
+    {"VBG shift, 2 uA sourced from VBG" macro load.load_src_mv "" 2 1 mV "1 (project row, open)" "extracted core"}
+    {"VBG shift, 1 uA sunk into VBG" macro load.load_sink_mv "" 2 1 mV "1 (project row)" "extracted core"}
     {"output noise density, 10 kHz" macro noise.vn_10k_nv "" 3 1 nV/rtHz 600 "extracted core"}
     {"output noise density, 1 kHz" macro noise.vn_1k_nv "" 3 1 nV/rtHz "" "extracted core"}
     {"phase margin, bandgap loop" macro loop.pm_deg "" 3 1 deg "at least 45" "extracted core"}
@@ -205,6 +209,7 @@ set characteristics {
     {"TEST_OUT error, Vbe1 selected" macro testmode.err_vbe_mv "" 2 1 mV 4 "extracted core"}
     {"TEST_OUT settling to 0.5 mV after the VBG select" macro testmode.settle_vbg_us "" 3 1 us "" "extracted core"}
     {"TEST_OUT settling to 0.5 mV after the Vbe1 select" macro testmode.settle_vbe_us "" 3 1 us "" "extracted core"}
+    {"TEST_OUT peak above its settled value after a select" macro testmode.test_out_peak_mv "" 2 1 mV "50 (project row)" "extracted core"}
     {"VBG move between test off and each selection" macro testmode.vbg_shift_mv "" 2 1 mV 1 "extracted core"}
     {"VBG excursion through test entry, change and exit" macro testmode.vbg_glitch_pct "" 2 1 % 1 "extracted core"}
     {"VBG move, test off, TEST_OUT forced 0 to VDDA" macro isolation.vbg_shift_mv "" 2 1 mV 1 "extracted core"}

@@ -173,10 +173,28 @@ Open items, as signoff/pending gives them:
 The datasheet (doc/datasheet.md) and its curves (doc/plots/, more of them there) are
 generated from the run folders of this CI run by `make datasheet` and `make plots`.
 
-TEST_OUT overshoots after a select, to 1.44 V at tt after the VBG select (testmode
-record), above the 1.3 V top of the pad's range for about 2 us, before it settles within
-0.5 mV in at most 8.3 us. No row bounds it; the datasheet gives the peak and the
-waits, and doc/failures.md the note.
+TEST_OUT stays within 15 mV of its settled value after every select (row test_out_peak,
+50 mV; it overshot by 0.22 to 0.26 V before). The test buffer slewed from MUXO's hold
+level at VSSA with M6's gate driven to VSSA; a clamp now holds that gate near its
+threshold (a replica of M6 at a tenth of its density, fed at once by a starved PMOS when
+the header turns on), CC is 4.8 pF, and the input pair's wells sit on VDDA so that MUXO
+is not lifted through M2's gate while the Vbe1 gate closes. doc/failures.md has the
+attempts.
+
+## Output current and supply rejection
+
+The load bench draws 2 uA from VBG, then drives 1 uA into it, through a current sink of
+100 MOhm output impedance with 2 us edges, and prints VBG's settled shift for each. The
+psrr bench prints the lowest rejection from 10 Hz to 10 MHz and its frequency. Both have
+project rows; the aims, 1 mV for either load and 40 dB over the whole band, are not met
+yet:
+
+@LOADPSRR@
+
+The droop under a sourced load comes from the second stage's gate clamp MCL, which starts
+to source into D1 as MN6's current falls, and the trough from the output source, whose
+Vsg follows VDDA only within the bias loop's bandwidth. No repair of bgr_amp has landed;
+both rows stand in signoff/pending with these figures.
 
 ## Drawn core
 
