@@ -53,18 +53,25 @@ design failures met so far, and doc/crossings.md the runs at the crossing corner
 
 ## Results
 
-CI (`.ci/run`, which calls `make test`) ran on a clean clone of commit 69aabbb on
-2026-12-25 in 10.3 minutes of wall time on 8 cores, and exited 0; only README.md, doc/datasheet.md and doc/plots (generated from this run's folders) changed after that commit. Its last lines
-were SIGNOFF PASS for bgr_core and SIGNOFF PASS for fieref, with the planted faults caught
-4 of 4: the start-up slip (no_pc_kick, at pd_release), the key check (key_check, at the
-logic bench), the layout slip (cluster_on_va, at LVS) and the model slip (model_cluster, one
-Q2 cluster dropped, at the model's own TC). The first table is spec/table.md of
-signoff/fieref.toml in that run. Every analog figure in it comes from the schematic: the
-leaf cells netlisted by xschem and the whole macro in ngspice with estimated wire loads;
-the model rows compare the real-number model with that schematic. The logic rows come from
-the Icarus benches of the RTL with the model on its outputs, and the flow rows from the
-stock OpenROAD flow. signoff/pending, which CI prints first, holds no row of the
-specification; it names two items that stay open, given below the tables.
+CI (`.ci/run`, which calls `make test`) ran on a clean clone of commit 84b5a6d on
+2026-12-26 in 17.6 minutes of wall time on 8 cores, and exited 0. The commits after it
+change only this README, the datasheet's template and generator, and the datasheet and
+plots generated from that run's folders; no circuit, bench or configuration. Its last
+lines were SIGNOFF PASS for bgr_core and SIGNOFF OPEN for fieref: every row of the
+specification met, the two project rows of the output-current and band-rejection aims
+unmet and on the open list (below), and the planted faults caught 4 of 4: the start-up
+slip (no_pc_kick, at pd_release), the key check (key_check, at the logic bench), the layout
+slip (cluster_on_va, at LVS) and the model slip (model_cluster, one Q2 cluster tied off, at
+the model's own TC).
+
+The first table is spec/table.md of signoff/fieref.toml in that run. Every analog figure
+in it comes from the whole macro in ngspice with bgr_core from its extraction (Magic,
+capacitance only, its shorted dummies left out) and the other six blocks from their
+schematics, netlisted by xschem, with estimated wire loads on the nets between blocks.
+signoff writes "on the schematic" in the status column because those six blocks are not
+drawn yet. The model rows compare the real-number model with that netlist; the logic rows
+come from the Icarus benches of the RTL with the model on its outputs, and the flow rows
+from the stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,29 +79,29 @@ specification; it names two items that stay open, given below the tables.
 | the whole macro reaches its bandgap operating point at every corner (no false or rail state) | at least 1.1, at most 1.3 | 1.2235 | V | ss_cold | 1.2135 | 1.2235 | met on the schematic |
 | box method, -40 to 105 C: (max - min) / (VBG at 27 C x 145 C); on the extracted core once it is drawn | at most 75 | 16.104 | ppm/C | ss_cold vdd=3.6 | 8.39 | 16.104 | met on the schematic |
 | stretch: box-method TC | at most 35 | 16.104 | ppm/C | ss_cold vdd=3.6 | 8.39 | 16.104 | met on the schematic (stretch) |
-| mismatch sigma of VBG, 30 fixed-seed samples at the typical corner | at most 0.014 | 0.0087635 | V | tt, sigma of 30 samples | 0.0087635 | 0.0087635 | met on the schematic |
-| rejection of VDDA ripple at VBG, 10 kHz | at least 40 | 56.456 | dB | ss_cold | 56.456 | 57.808 | met on the schematic |
-| stretch: rejection of VDDA ripple at VBG, 1 MHz | at least 20 | 28.309 | dB | ff_hot | 28.309 | 29.24 | met on the schematic (stretch) |
-| output noise density at VBG, 10 kHz, from .noise | at most 600 | 457.55 | nV/rtHz | ff_hot | 369.48 | 457.55 | met on the schematic |
-| VDDA ramps 0 to its corner value in 10 us: VBG within 1% of its final value, counted from VDDA = 3.0 V | at most 50 | 3.6504 | us | ss_cold | 0.12775 | 3.6504 | met on the schematic |
+| mismatch sigma of VBG, 30 fixed-seed samples at the typical corner | at most 0.014 | 0.0095141 | V | tt, sigma of 30 samples | 0.0095141 | 0.0095141 | met on the schematic |
+| rejection of VDDA ripple at VBG, 10 kHz | at least 40 | 56.416 | dB | ss_cold | 56.416 | 57.767 | met on the schematic |
+| stretch: rejection of VDDA ripple at VBG, 1 MHz | at least 20 | 28.373 | dB | ff_hot | 28.373 | 29.291 | met on the schematic (stretch) |
+| output noise density at VBG, 10 kHz, from .noise | at most 600 | 457.23 | nV/rtHz | ff_hot | 369.32 | 457.23 | met on the schematic |
+| VDDA ramps 0 to its corner value in 10 us: VBG within 1% of its final value, counted from VDDA = 3.0 V | at most 50 | 3.2692 | us | ss_cold | 0.9642 | 3.2692 | met on the schematic |
 | VDDA ramps 0 to its corner value in 1 ms: VBG within 1% of its final value, counted from VDDA = 3.0 V | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic |
-| release of power-down from the all-off state: VBG within 1% of its final value, counted from the release | at most 50 | 7.1664 | us | ss_cold | 5.4689 | 7.1664 | met on the schematic |
-| no state keeps the enabled core at zero: VDDA ramps with VDDD absent, and VDDD lost with PD = 1 or with a selection on; VBG within 1% of its final value, worst case, counted from the event | at most 50 | 6.9701 | us | ss_cold | 5.3938 | 6.9701 | met on the schematic |
+| release of power-down from the all-off state: VBG within 1% of its final value, counted from the release | at most 50 | 6.8833 | us | ss_cold | 5.373 | 6.8833 | met on the schematic |
+| no state keeps the enabled core at zero: VDDA ramps with VDDD absent, and VDDD lost with PD = 1 or with a selection on; VBG within 1% of its final value, worst case, counted from the event | at most 50 | 6.6871 | us | ss_cold | 5.2859 | 6.6871 | met on the schematic |
 | VDDA current with test mode off, averaged over a settled window of a transient | at most 50 | 29.016 | uA | tt | 29.016 | 29.016 | met on the schematic |
-| test mode on, VBG selected by the serial key and select: \|TEST_OUT - VBG\| into 30 pF and 100 kOhm | at most 4 | 0.42123 | mV | ff_hot | 0.24576 | 0.42123 | met on the schematic |
-| test mode on, Vbe1 selected: \|TEST_OUT - Vbe1\| into 30 pF and 100 kOhm | at most 4 | 0.43178 | mV | ff_hot | 0.2008 | 0.43178 | met on the schematic |
+| test mode on, VBG selected by the serial key and select: \|TEST_OUT - VBG\| into 30 pF and 100 kOhm | at most 4 | 0.43085 | mV | ff_hot | 0.34092 | 0.43085 | met on the schematic |
+| test mode on, Vbe1 selected: \|TEST_OUT - Vbe1\| into 30 pF and 100 kOhm | at most 4 | 0.3667 | mV | ff_hot | 0.23035 | 0.3667 | met on the schematic |
 | test logic can never change VBG: largest move of settled VBG between test off and each selection | at most 1 | 0.001 | mV | ff_hot | 0 | 0.001 | met on the schematic |
-| test logic can never change VBG: VBG stays within 1% of its settled value (the settling band) through every entry, selection change and exit of test mode | at most 1 | 0.14683 | % | ff_hot | 0.12196 | 0.14683 | met on the schematic |
+| test logic can never change VBG: VBG stays within 1% of its settled value (the settling band) through every entry, selection change and exit of test mode | at most 1 | 0.14649 | % | ff_hot | 0.1219 | 0.14649 | met on the schematic |
 | test mode off, pad path isolated and unpowered: largest move of settled VBG while TEST_OUT is forced from VSSA to VDDA | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| phase margin of the bandgap loop (amplifier, core and load), broken at the amplifier output | at least 45 | 71.605 | deg | ss_cold | 71.605 | 72.291 | met on the schematic |
-| phase margin of the test buffer into 30 pF and 100 kOhm | at least 45 | 63.615 | deg | ss_cold | 63.615 | 68.975 | met on the schematic |
-| largest \|VBG model - VBG transistors\| over the temperature grid -40 to 105 C, model parameters from block simulations at the same corner | at most 2 | 0.049224 | mV | ss_cold | 0.036778 | 0.049224 | met on the schematic |
+| phase margin of the bandgap loop (amplifier, core and load), broken at the amplifier output | at least 45 | 71.117 | deg | ss_cold | 71.117 | 71.725 | met on the schematic |
+| phase margin of the test buffer into 30 pF and 100 kOhm | at least 45 | 77.572 | deg | ss_cold | 77.572 | 81.578 | met on the schematic |
+| largest \|VBG model - VBG transistors\| over the temperature grid -40 to 105 C, model parameters from block simulations at the same corner | at most 2 | 0.049225 | mV | ss_cold | 0.036779 | 0.049225 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output bits unknown (x or z) after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | violations left by the router of the stock flow with sg13g2_stdcell | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 18.977 | ns | tt | 18.977 | 18.977 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1319 | ns | tt | 0.1319 | 0.1319 | met |
-| VBG under PD, before the release: the all-off state the start-up starts from | at most 10 | 0.0012636 | mV | ff_hot | 6.6064e-09 | 0.0012636 | met on the schematic |
+| VBG under PD, before the release: the all-off state the start-up starts from | at most 10 | 0.0012664 | mV | ff_hot | 6.4649e-09 | 0.0012664 | met on the schematic |
 | VBG at the end of the pd_release record, 130 to 150 us after the release: the macro reached its operating point | at least 1.1, at most 1.3 | 1.2235 | V | ss_cold | 1.2135 | 1.2235 | met on the schematic |
 | output source over core load, lowest over the TC sweep | at least 1.3 | 1.3788 |  | ss_cold vdd=3.0 | 1.3788 | 1.4882 | met on the schematic |
 | temperature read from PTAT = VBG - (1 + R1/R3) Vbe1, scaled from its 27 C reading, against the true temperature over -40 to 105 C (ptat_plain_error_c gives VBG - Vbe1 read the same way) | at most 8 | 5.1075 | C | ss_cold vdd=3.0 | 5.0645 | 5.1075 | met on the schematic |
@@ -102,33 +109,38 @@ specification; it names two items that stay open, given below the tables.
 | net drive into VBG, lowest over forced VBG 0 to 1.0 V | at least 1 | 6.8128 | uA | ss_cold | 6.8128 | 11.54 | met on the schematic |
 | start-up release level above the highest state that holds itself without injection | at least 0.1 | 0.68916 | V | ff_hot | 0.68916 | 0.86926 | met on the schematic |
 | start-up release level below the operating point | at least 0.1 | 0.35154 | V | ss_cold | 0.35154 | 0.52326 | met on the schematic |
-| test enable at VDDA level after VDDD is lost with a selection on | at most 0.1 | 1.9599e-07 | V | ff_hot | 3.9519e-12 | 1.9599e-07 | met on the schematic |
+| test enable at VDDA level after VDDD is lost with a selection on | at most 0.1 | 1.9599e-07 | V | ff_hot | 3.9369e-12 | 1.9599e-07 | met on the schematic |
 | test enable at VDDA level before VDDD is lost: the selection was really on | at least 2.5 | 3 | V | ss_cold | 3 | 3.6 | met on the schematic |
-| test mode off: largest TEST_OUT current while the pad is forced from VSSA to VDDA (the pad path is isolated) | at most 0.1 | 0.0007757 | uA | ff_hot | 6.1131e-05 | 0.0007757 | met on the schematic |
-| test mode off: VDDA current of the test buffer, driven by the macro's own bias and enables (the pad path is unpowered) | at most 0.1 | 0.00086048 | uA | ff_hot | 1.6578e-06 | 0.00086048 | met on the schematic |
-| highest VBG of the whole 10 us VDDA ramp record: within the 1.2 V domain of the column ADCs | at most 1.32 | 1.2237 | V | ss_cold | 1.2154 | 1.2237 | met on the schematic |
-| highest VBG of the whole 1 ms VDDA ramp record: within the 1.2 V domain of the column ADCs | at most 1.32 | 1.2269 | V | tt | 1.2157 | 1.2269 | met on the schematic |
-| highest VBG of the whole pd_release record, the release of power-down included: within the 1.2 V domain of the column ADCs | at most 1.32 | 1.2593 | V | ff_hot | 1.2333 | 1.2593 | met on the schematic |
-| highest VBG over the records of every VDDD event (each with its own VDDA ramp): within the 1.2 V domain of the column ADCs | at most 1.32 | 1.2592 | V | ff_hot | 1.2332 | 1.2592 | met on the schematic |
-| VDDA current under PD, averaged over a settled window of the pd_release transient before the release (the datasheet's limit) | at most 1 | 0.30813 | uA | ff_hot | 0.2798 | 0.30813 | met on the schematic |
+| test mode off: largest TEST_OUT current while the pad is forced from VSSA to VDDA (the pad path is isolated) | at most 0.1 | 0.0007759 | uA | ff_hot | 7.3165e-07 | 0.0007759 | met on the schematic |
+| test mode off: VDDA current of the test buffer, driven by the macro's own bias and enables (the pad path is unpowered) | at most 0.1 | 0.00087122 | uA | ff_hot | 3.3503e-06 | 0.00087122 | met on the schematic |
+| highest VBG of the whole 10 us VDDA ramp record: within the 1.2 V domain of the column ADCs | at most 1.32 | 1.2324 | V | ss_cold | 1.2208 | 1.2324 | met on the schematic |
+| highest VBG of the whole 1 ms VDDA ramp record: within the 1.2 V domain of the column ADCs | at most 1.32 | 1.227 | V | tt | 1.2157 | 1.227 | met on the schematic |
+| highest VBG of the whole pd_release record, the release of power-down included: within the 1.2 V domain of the column ADCs | at most 1.32 | 1.2707 | V | ff_hot | 1.2521 | 1.2707 | met on the schematic |
+| highest VBG over the records of every VDDD event (each with its own VDDA ramp): within the 1.2 V domain of the column ADCs | at most 1.32 | 1.2707 | V | ff_hot | 1.2521 | 1.2707 | met on the schematic |
+| VDDA current under PD, averaged over a settled window of the pd_release transient before the release (the datasheet's limit) | at most 1 | 0.30814 | uA | ff_hot | 0.2798 | 0.30814 | met on the schematic |
 | box-method TC of the model's VBG over -40 to 105 C, parameters from block simulations at the corner | at most 75 | 16.051 | ppm/C | ss_cold | 8.837 | 16.051 | met on the schematic |
 | the model's VBG at 27 C, parameters from block simulations at the corner | at least 1.15, at most 1.25 | 1.226 | V | ss_cold | 1.2161 | 1.226 | met on the schematic |
 | largest \|model dVbe - pair block simulation\| at -40, 27 and 105 C, at the model's branch current | at most 0.2 | 0.006 | mV | ss_cold | 0.0038675 | 0.006 | met on the schematic |
-| temperature read from PTAT = VBG - (1 + R1/R3) Vbe1, scaled from 27 C: the model's reading against the transistors' over -40 to 105 C | at most 2 | 0.043513 | C | ss_cold | 0.037627 | 0.043513 | met on the schematic |
+| temperature read from PTAT = VBG - (1 + R1/R3) Vbe1, scaled from 27 C: the model's reading against the transistors' over -40 to 105 C | at most 2 | 0.043516 | C | ss_cold | 0.037627 | 0.043516 | met on the schematic |
+| largest excursion of TEST_OUT above its settled value after the VBG and Vbe1 selects, each from its last rising TCK to the next frame, into 30 pF and 100 kOhm | at most 50 | 14.853 | mV | ff_hot | 3.3537 | 14.853 | met on the schematic |
+| largest move of settled VBG while a 2 uA load is sourced from it, from a settled transient | at most 1 | 9.844 | mV | ss_cold | 1.414 | 9.844 | missed on the schematic |
+| largest move of settled VBG while a 1 uA load is sunk into it, from a settled transient | at most 1 | 0.468 | mV | ss_cold | 0.444 | 0.468 | met on the schematic |
+| rejection of VDDA ripple at VBG, lowest from 10 Hz to 10 MHz (its frequency is psrr_min_hz) | at least 40 | 24.477 | dB | ss_cold | 24.477 | 24.827 | missed on the schematic |
 
 The drawn core's own configuration, signoff/bgr_core.toml, in the same run: zero DRC errors,
-an LVS match, and the TC of the whole macro with bgr_core simulated from its extraction
-(capacitance only) and the other blocks from their schematics. Its table:
+an LVS match, and the TC of the whole macro with bgr_core simulated from Magic's netlist,
+dummies kept, and the other blocks from their schematics. Its table:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | box method, -40 to 105 C: (max - min) / (VBG at 27 C x 145 C), whole macro with the drawn core extracted | at most 75 | 16.104 | ppm/C | ss_cold vdd=3.6 | 8.39 | 16.104 | met |
 
 TC side by side, box method over -40 to 105 C in ppm/C, from the same CI run. The
-extraction adds only capacitance, so the settled VBG, and with it the TC, is the
-schematic's to the printed digits.
+extraction adds only capacitance, so the settled VBG, and with it the TC, is the same
+with and without the dummies to the printed digits, and the same as the schematic's in the
+run before the core took its layout key in fieref.toml.
 
-| corner, VDDA | schematic (fieref.toml) | extracted core (bgr_core.toml) |
+| corner, VDDA | extracted core, dummies left out (fieref.toml) | extracted core, dummies kept (bgr_core.toml) |
 |---|---|---|
 | tt, 3.0 V | 8.46 | 8.46 |
 | tt, 3.6 V | 8.39 | 8.39 |
@@ -137,36 +149,38 @@ schematic's to the printed digits.
 | ff_hot, 3.0 V | 15.69 | 15.69 |
 | ff_hot, 3.6 V | 15.48 | 15.48 |
 
-The noise bench names its largest contributors at 10 kHz in that run: at ff_hot, where
-the total is 458 nV/rtHz, MP1 and MP2 give 235 nV/rtHz each and the mirror
-device MN4 179 nV/rtHz.
+The noise bench names its largest contributors at 10 kHz in that run, the extraction's
+pair fingers and HBT instances grouped by what they connect to: at ff_hot, where the total
+is 457 nV/rtHz, MP1 and MP2 give 235 nV/rtHz each and the mirror device MN4 179 nV/rtHz.
 
-Mismatch: `make mismatch` (200 fixed seeds at tt, schematic, outside CI) gave a VBG sigma
-of 8.50 mV on the circuit of commit 3768edb, the circuit of the CI run above. A fit of VBG on the
-amplifier offset (VA - VB) and on the pair's dVbe (VA - VC) of every sample splits it into
-7.07 mV from the HBT clusters, 4.78 mV from the amplifier and 0.77 mV from the
-rest. The 30-sample row of the CI run is in the table above (8.76 mV). The one earlier
-200-sample run, on the circuit before the start-up kick was weakened and the gate clamp
-added, gave 8.55 mV.
+Mismatch: the 30-sample row of the CI run, on the extracted core, reads 9.51 mV. `make
+mismatch` (200 fixed seeds at tt, schematic, outside CI) gave 8.50 mV on the circuit of
+commit 3768edb; it has not been run on the extracted core. A fit of VBG on the amplifier
+offset (VA - VB) and on the pair's dVbe (VA - VC) of every sample split it into 7.07 mV from
+the HBT clusters, 4.78 mV from the amplifier and 0.77 mV from the rest.
 
 VBG stays below 1.32 V, the top of the 1.2 V domain of the column ADCs, through every
-start-up: its highest peak in the run is 1.259 V, on the release of PD at ff_hot. Until
+start-up: its highest peak in the run is 1.271 V, on the release of PD at ff_hot. Until
 the clamp on the second-stage gate went in, it overshot to 1.42 V on a 10 us VDDA ramp and
 1.43 V on the release of PD at ss_cold; doc/failures.md has the cause and the seven
-attempts.
+attempts. The crossing corners (make crossings) have not been run on the extracted core.
+
+signoff noted for startup_dc that at tt some points of the forced-VBG sweep converged only
+through ngspice's transient fallback (six points in the record); its figures there equal
+those of the earlier runs on the schematic.
 
 Open items, as signoff/pending gives them:
-- core_in_fieref: signoff/fieref.toml simulates bgr_core's schematic, not its extraction.
-  The small-signal benches need an operating point from ngspice's sparse solver, and the
-  52 dummy HBTs of the drawn ring, all terminals on VSSA, stop it: with them ngspice
-  reaches only its transient operating point, 2.5 minutes a bench and corner, or none
-  (doc/failures.md). The extracted core is simulated in signoff/bgr_core.toml, whose TC
-  equals the schematic's at every corner and supply (table above).
+- load_source: VBG moves by 9.84 mV at ss_cold (3.02 at tt, 1.41 at ff_hot) for 2 uA
+  sourced, against the 1 mV aim (section Output current and supply rejection). No repair
+  has landed and none of the three attempts is recorded yet.
+- psrr_band: the lowest rejection from 10 Hz to 10 MHz is 24.48 dB at 282 kHz at ss_cold
+  (24.75 and 24.83 dB at tt and ff_hot), against the 40 dB aim. No repair has landed and
+  none of the three attempts is recorded yet.
 - kit_rule_decks (tool): the kit's DRC deck may miss some wide-metal spacings and reads
   LU.b loosely; the project's own rule deck measures both on the drawn core (section Drawn
   core).
 
-![VBG against temperature, schematic and extracted core](doc/plots/vbg_temperature.png)
+![VBG against temperature, extracted core without and with its dummies](doc/plots/vbg_temperature.png)
 
 ![Start-up on a 10 us VDDA ramp](doc/plots/startup_ramp.png)
 
@@ -189,7 +203,13 @@ psrr bench prints the lowest rejection from 10 Hz to 10 MHz and its frequency. B
 project rows; the aims, 1 mV for either load and 40 dB over the whole band, are not met
 yet:
 
-@LOADPSRR@
+| corner | 2 uA sourced, mV | 1 uA sunk, mV | lowest PSRR, dB | at, kHz | VDDA current, uA |
+|---|---|---|---|---|---|
+| tt | 3.02 | 0.44 | 24.75 | 316 | 29.0 |
+| ss_cold | 9.84 | 0.47 | 24.48 | 282 | 21.3 |
+| ff_hot | 1.41 | 0.46 | 24.83 | 355 | 39.9 |
+
+From the CI run above (load and psrr benches, extracted core).
 
 The droop under a sourced load comes from the second stage's gate clamp MCL, which starts
 to source into D1 as MN6's current falls, and the trough from the output source, whose
@@ -292,7 +312,7 @@ an open-loop DC sweep of bgr_amp with the core's input pair, an AC run of the ba
 blocks, and a DC sweep of tmux and tbuf. It then runs the model in Icarus over the tc
 grid (12 temperatures) and the whole macro on transistors over the same grid in one
 ngspice session (benches/tc.sp, logic outputs held). No figure of the whole-macro run
-enters the model. In the CI run above, on the schematic:
+enters the model. In the CI run above, on the extracted core:
 
 | corner | err_mv, mV (limit 2) | model's TC, ppm/C (limit 75) | tc bench's TC at 3.0 V, for comparison | dVbe against the pair, mV (limit 0.2) |
 |---|---|---|---|---|
@@ -300,11 +320,11 @@ enters the model. In the CI run above, on the schematic:
 | ss_cold | 0.049 | 16.05 | 16.00 | 0.0060 |
 | ff_hot | 0.037 | 15.79 | 15.69 | 0.0039 |
 
-The planted fault model_cluster drops one Q2 cluster from the schematic (7:1): the block
-fits carry it into the model, err_mv stays met because both sides move, and the model's
-own TC row fails at every corner: 98.2, 79.6, 109.4 ppm/C at tt, ss_cold and ff_hot in the CI run
-(err_mv 0.041 to 0.056 mV). The margin at ss_cold is small: the fault is caught there by
-4.6 ppm/C.
+The planted fault model_cluster ties one Q2 cluster off as dummies in the drawing and
+leaves it out of the schematic (7:1), so LVS still matches and the extraction carries the
+slip: the block fits take it into the model, err_mv stays met because both sides move,
+and the model's own TC row fails at every corner: 98.2, 79.6 and 109.4 ppm/C at tt, ss_cold and ff_hot in
+the CI run. The margin at ss_cold is small.
 The logic bench wraps the RTL and the model's test path: a correct key and select bring
 the selected node to TEST_OUT within the datasheet's pass window after the tester's wait,
 and anything else leaves the pad path off.
@@ -319,7 +339,7 @@ fast, a 5 % derate, and the kit traps of the flow (clock-tree fanout 8, track pi
 decap fill). The script then times the routed design at the slow and fast corners, each
 with only its own Liberty and the flow's extraction. In the CI run:
 0 router violations, worst setup slack 18.98 ns and worst hold slack 0.132 ns
-over the two corners (5 % derate); flow and timing took 43 s.
+over the two corners (5 % derate); flow and timing took 61 s.
 Everything the flow writes stays in build/flow; its GDS and ODB are not committed, and
 the flow's own `make lvs` is not used.
 
