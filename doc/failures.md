@@ -212,8 +212,9 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
 - Cause: not isolated yet. The buffer is powered and its gate closed from an unbiased state
   at every entry, and the overshoot looks like the same slewing of a two-stage amplifier
   from a low second-stage gate that VBG shows at start-up.
-- Open: no row bounds it. The datasheet states the peak, printed from the record, so that
-  a tester input can be chosen for it.
+- Fix: later, a clamp on the buffer's second-stage gate with a larger CC and the input
+  pair's wells on VDDA; the row test_out_peak now bounds the overshoot at 50 mV (note
+  below, on the clamp).
 
 ## Space between two wide lines not measured
 
