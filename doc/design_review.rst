@@ -181,8 +181,9 @@ column says otherwise.
      - serious
      - Not yet mended: the load bench measures it on the extracted core (3.0, 9.8 and
        1.4 mV for 2 uA sourced at tt, ss_cold and ff_hot; 0.44 to 0.47 mV for 1 uA sunk),
-       and load_source stays on the open list with that figure. The plan's repair keeps
-       the clamp off under the load first, then sizes the output source.
+       and load_source stays on the open list with that figure. A repair after three
+       attempts (a 20-unit source behind the filter of finding 19) met the aim but has not
+       landed (doc/failures.md).
      - load (rows load_source and load_sink) at every corner; the peak rows in CI and
        pd_release and vddd_loss at ss, -40 C, 3.6 V (make crossings).
    * - 18
@@ -198,8 +199,9 @@ column says otherwise.
      - minor
      - Not yet mended: the psrr bench measures the trough on the extracted core (24.5 to
        24.8 dB at 280 to 355 kHz), and psrr_band stays on the open list with that figure.
-       The plan's candidate is MPO's own gate split from PB through rppd, with a MIM from
-       VDDA to that gate.
+       MPO's own gate split from PB through 3 MOhm of rppd with 0.5 pF to VDDA, and a
+       start-up helper, met the aim after three attempts but has not landed
+       (doc/failures.md).
      - psrr prints psrr_min_db and its frequency over 10 Hz to 10 MHz (row psrr_band), with
        noise, loop and the peak rows.
    * - 20

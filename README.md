@@ -55,8 +55,9 @@ design failures met so far, and doc/crossings.md the runs at the crossing corner
 
 CI (`.ci/run`, which calls `make test`) ran on a clean clone of commit 84b5a6d on
 2026-12-26 in 17.6 minutes of wall time on 8 cores, and exited 0. The commits after it
-change only this README, the datasheet's template and generator, and the datasheet and
-plots generated from that run's folders; no circuit, bench or configuration. Its last
+change only this README, the datasheet's template and generator, the datasheet and plots
+generated from that run's folders, doc/ notes, the reasons in signoff/pending, and
+scripts/straps.tcl (make straps, outside CI); no circuit, CI bench or configuration. Its last
 lines were SIGNOFF PASS for bgr_core and SIGNOFF OPEN for fieref: every row of the
 specification met, the two project rows of the output-current and band-rejection aims
 unmet and on the open list (below), and the planted faults caught 4 of 4: the start-up
@@ -171,11 +172,12 @@ those of the earlier runs on the schematic.
 
 Open items, as signoff/pending gives them:
 - load_source: VBG moves by 9.84 mV at ss_cold (3.02 at tt, 1.41 at ff_hot) for 2 uA
-  sourced, against the 1 mV aim (section Output current and supply rejection). No repair
-  has landed and none of the three attempts is recorded yet.
+  sourced, against the 1 mV aim (section Output current and supply rejection).
 - psrr_band: the lowest rejection from 10 Hz to 10 MHz is 24.48 dB at 282 kHz at ss_cold
-  (24.75 and 24.83 dB at tt and ff_hot), against the 40 dB aim. No repair has landed and
-  none of the three attempts is recorded yet.
+  (24.75 and 24.83 dB at tt and ff_hot), against the 40 dB aim.
+- For both, a repair of bgr_amp after three recorded attempts each (doc/failures.md) met
+  the aims where its benches converged on the extracted core, but three benches did not
+  converge with it, so it has not landed.
 - kit_rule_decks (tool): the kit's DRC deck may miss some wide-metal spacings and reads
   LU.b loosely; the project's own rule deck measures both on the drawn core (section Drawn
   core).
@@ -213,8 +215,11 @@ From the CI run above (load and psrr benches, extracted core).
 
 The droop under a sourced load comes from the second stage's gate clamp MCL, which starts
 to source into D1 as MN6's current falls, and the trough from the output source, whose
-Vsg follows VDDA only within the bias loop's bandwidth. No repair of bgr_amp has landed;
-both rows stand in signoff/pending with these figures.
+Vsg follows VDDA only within the bias loop's bandwidth. A repair (a 20-unit source, its
+gate behind an RC filter to VDDA, a start-up helper) met both aims where its benches
+converged on the extracted core, but startup_dc, the model's settling block and psrr lost
+their operating points with it at one corner each, so it has not landed; both rows stand
+in signoff/pending with these figures, and doc/failures.md has the attempts.
 
 ## Drawn core
 

@@ -389,3 +389,34 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   singular, as they did for the small-signal decks.
 - Fix: the deck gives every node the 1e15 Ohm shunt of the small-signal decks (1 fA at
   1 V). The sweep then runs in 10 s at ss_cold with the same figures as the sparse solver.
+
+## Output current and supply rejection: a repair that did not land
+
+- Seen: with 2 uA drawn from VBG it moved by 3.0, 9.8 and 1.4 mV at tt, ss_cold and ff_hot
+  (load bench, extracted core), and the rejection of VDDA ripple had a trough of 24.5 dB
+  near 300 kHz at every corner (psrr bench).
+- Cause: at ss_cold MN6 keeps 1.8 of its 3.6 uA under the load, D1 falls to 88 mV above
+  GM and the gate clamp MCL sources 36 nA into D1, which the input pair must balance. The
+  ripple enters through the output source, whose Vsg follows VDDA only within the bias
+  loop's bandwidth.
+- Attempts on the output current (schematic; 2 uA drawn at tt / ss_cold / ff_hot, VBG's
+  peak on the release of PD at ss, -40 C, 3.6 V):
+  1. Clamp threshold lowered (MR1 16/4 to 64/4 um): 0.75 / 1.43 / 0.80 mV; peak 1.344 V.
+  2. Output source 17 to 20 units: 0.52 / 0.58 / 0.79 mV; peak 1.359 V.
+  3. Attempt 2 with MPO's gate behind the filter below, which keeps the kick on PB off the
+     larger source: the same load figures; peaks 1.234 to 1.252 V.
+- Attempts on the rejection (20-unit source; lowest from 10 Hz to 10 MHz, tt / ss_cold /
+  ff_hot):
+  1. MPO's gate split from PB by 500 kOhm of rppd (body on VSSA) with 5 pF to VDDA:
+     30.0 / 29.9 / 29.8 dB; the resistor's body capacitance to VSSA set a floor.
+  2. 1 MOhm over an n-well on VDDA, 5 pF: 44.0 / 44.6 / 42.7 dB, but the tc bench lost
+     points near the start-up's release at ff_hot and ss_cold: on a slow ramp PB charged the
+     MIM through the resistor as if the MIM sat on PB.
+  3. 3 MOhm with 0.5 pF, a start-up helper that drives VBG from a PB mirror below a trip
+     0.17 to 0.27 V above the release, and a bypass of the resistor while it drives:
+     44.1 / 43.6 / 44.0 dB, noise and loop margin as before, peaks under 1.26 V.
+- Not landed: on the extracted core the last design gave 0.52 to 0.79 mV under the 2 uA
+  load and 43.5 to 44.0 dB where the benches converged, but startup_dc lost its forced-VBG
+  sweep at tt, the model's settling block failed at ss_cold and the psrr bench failed at
+  ff_hot, so the circuit stays as it was and both rows stay open with the figures above.
+  Its TC at ss_cold rose to 20.3 ppm/C (16.0 before) with the larger MN6 current.
