@@ -202,8 +202,8 @@ attempts.
 The load bench draws 2 uA from VBG, then drives 1 uA into it, through a current sink of
 100 MOhm output impedance with 2 us edges, and prints VBG's settled shift for each. The
 psrr bench prints the lowest rejection from 10 Hz to 10 MHz and its frequency. Both have
-project rows; the aims, 1 mV for either load and 40 dB over the whole band, are not met
-yet:
+project rows at 1 mV for either load and 40 dB over the whole band. The sunk load meets
+its row; the sourced load and the band rejection do not yet:
 
 | corner | 2 uA sourced, mV | 1 uA sunk, mV | lowest PSRR, dB | at, kHz | VDDA current, uA |
 |---|---|---|---|---|---|
