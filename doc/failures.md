@@ -34,7 +34,8 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   already run".
 - Cause: the Icarus side of d_cosim can run once per ngspice session.
 - Fix: AC and noise benches read the operating point from device quantities after their
-  one analysis. tc and vddd_loss are command benches that run one ngspice session for each
+  one analysis (since the core is drawn they hold the logic's outputs and read VBG at its
+  node from the analysis's own operating point, option keepopinfo). tc and vddd_loss are command benches that run one ngspice session for each
   temperature or event (scripts/session.tcl), and psrr, noise and buf_loop take a second
   session for their operating point (below).
 
