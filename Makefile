@@ -47,11 +47,12 @@ doc/plots/bgr_core_layout.png: build/gds/bgr_core.gds
 	$(PYTHON_EXE) layout/bgr_core.py --plot $@
 
 # TYPICAL TOP BENCH
-top: netlists logic gds
+# The top bench simulates the drawn core from its extraction, so it needs the GDS and pex.
+top: netlists logic pex
 	signoff sim signoff/fieref.toml top --corner tt --samples 0
 
 # REAL-NUMBER MODEL AGAINST THE TRANSISTORS AT TT
-model: netlists logic
+model: netlists logic pex
 	signoff sim signoff/fieref.toml model --corner tt --out build/sim-model-tt
 
 # CHECKS

@@ -21,7 +21,10 @@ let him = imag(h)
 * operating point at VBG's node; a parked bandgap writes no loop record, so the phase
 * margin then fails
 let vbg_op_v = op1.v(vbg)
-print vbg_op_v
+let gf_op_v = op1.v(xamp.gf)
+let pb_op_v = op1.v(pb)
+let d1_op_v = op1.v(d1)
+print vbg_op_v gf_op_v pb_op_v d1_op_v
 set wr_singlescale
 set wr_vecnames
 if vbg_op_v > 1.0

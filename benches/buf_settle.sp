@@ -15,9 +15,15 @@ option numdgt=10
 tran 0.2u 150u 140u
 wrdata settled.dat all
 * the buffer's settled error
+* A failed measure keeps its preset, which no real difference reaches, and a record that
+* stops short of the window prints nothing either.
 let diff = v(test_out) - v(vbg)
+let m_diff_settled = 1e9
 meas tran m_diff_settled avg diff from=140u to=150u
-let err_dc_mv = 1000 * abs(m_diff_settled)
-print err_dc_mv
+let t_end = time[length(time)-1]
+if t_end >= 150u & abs(m_diff_settled) < 1e6
+  let err_dc_mv = 1000 * abs(m_diff_settled)
+  print err_dc_mv
+end
 .endc
 .end

@@ -22,7 +22,10 @@ set wr_vecnames
 option numdgt=8
 ac dec 20 1 1g
 let vbg_op_v = op1.v(vbg)
-print vbg_op_v
+let gf_op_v = op1.v(xamp.gf)
+let pb_op_v = op1.v(pb)
+let d1_op_v = op1.v(d1)
+print vbg_op_v gf_op_v pb_op_v d1_op_v
 * offset gain 1/(beta_B - beta_A), from the core's divider at 1 Hz
 let one_over_beta = 1/real(vb[0]/vbg[0] - va[0]/vbg[0])
 print one_over_beta

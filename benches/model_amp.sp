@@ -17,7 +17,7 @@ rsb vb_s inb {rsource_b}
 
 * THE BANDGAP BLOCKS, core's devices replaced by the sources above
 xinput ina inb tail d1 d2 model_input
-xamp d1 d2 tail vbg vbg pb pc nb pdh pdl vdda 0 bgr_amp
+xamp d1 d2 tail vbg vbg vdda pb pc nb pdh pdl vdda 0 bgr_amp
 xbias pb pc nb pbt kick tenh pdh pdl vdda 0 bgr_bias
 xstart vbg kick ina pdl vdda 0 bgr_start
 cvbg vbg 0 2p

@@ -11,7 +11,7 @@ vtenh tenh 0 0
 
 * THE BANDGAP BLOCKS
 xcore vbg va vb tail d1 d2 0 bgr_core
-xamp d1 d2 tail vbg vbg pb pc nb pdh pdl vdda 0 bgr_amp
+xamp d1 d2 tail vbg vbg vdda pb pc nb pdh pdl vdda 0 bgr_amp
 xbias pb pc nb pbt kick tenh pdh pdl vdda 0 bgr_bias
 xstart vbg kick va pdl vdda 0 bgr_start
 cvbg vbg 0 2p
@@ -28,7 +28,10 @@ set wr_vecnames
 option numdgt=10
 ac dec 10 10 100meg
 let vbg_op_v = op1.v(vbg)
-print vbg_op_v
+let gf_op_v = op1.v(xamp.gf)
+let pb_op_v = op1.v(pb)
+let d1_op_v = op1.v(d1)
+print vbg_op_v gf_op_v pb_op_v d1_op_v
 wrdata model_psrr.dat v(vbg)
 .endc
 .end

@@ -10,7 +10,7 @@ vtenh tenh 0 0
 
 * THE BANDGAP BLOCKS
 xcore vbg va vb tail d1 d2 0 bgr_core
-xamp d1 d2 tail vbg vbg pb pc nb pdh pdl vdda 0 bgr_amp
+xamp d1 d2 tail vbg vbg vdda pb pc nb pdh pdl vdda 0 bgr_amp
 xbias pb pc nb pbt kick tenh pdh pdl vdda 0 bgr_bias
 xstart vbg kick va pdl vdda 0 bgr_start
 cvbg vbg 0 2p

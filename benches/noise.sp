@@ -21,7 +21,10 @@ set wr_vecnames
 wrdata noise_summary.txt all
 * operating point at VBG's node
 let vbg_op_v = op1.v(vbg)
-print vbg_op_v
+let gf_op_v = op1.v(xdut.xamp.gf)
+let pb_op_v = op1.v(xdut.pb)
+let d1_op_v = op1.v(xdut.d1)
+print vbg_op_v gf_op_v pb_op_v d1_op_v
 * 20 points a decade from 10 Hz: 1 kHz and 10 kHz are points 40 and 60
 let f_1k = real(frequency[40])
 let f_10k = real(frequency[60])

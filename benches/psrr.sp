@@ -14,7 +14,10 @@
 ac dec 20 10 100meg
 * operating point at VBG's node
 let vbg_op_v = op1.v(vbg)
-print vbg_op_v
+let gf_op_v = op1.v(xdut.xamp.gf)
+let pb_op_v = op1.v(xdut.pb)
+let d1_op_v = op1.v(xdut.d1)
+print vbg_op_v gf_op_v pb_op_v d1_op_v
 meas ac m_10k find vdb(vbg) at=10k
 meas ac m_1m find vdb(vbg) at=1meg
 * a macro parked at zero would show no ripple: print nothing then

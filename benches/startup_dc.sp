@@ -1,4 +1,5 @@
 * fieref startup_dc: VBG forced from 1.3 V down to 0; injector current and the net drive into VBG
+* node sets from the same circuit settled (startup_settle.sp), given by scripts/startup_dc_bench.tcl
 .include benches/inc/leaves.inc
 vdda vdda_s 0 dc {vdd}
 rdda vdda_s vdda 0.5
@@ -20,8 +21,20 @@ dc vforce 1.3 0 -0.005
 let inj_ua = 1e6*i(vinj)
 let drive_ua = 1e6*i(vforce)
 meas dc release_v when inj_ua=1 rise=1
-meas dc inj_max_ua max inj_ua
+meas dc m_inj_max max inj_ua
+let inj_max_ua = m_inj_max
+print inj_max_ua
 meas dc equilibrium_v when drive_ua=0 rise=1
+
+* the crossing again, in 20 uV steps over 4 mV around it, for its agreement with the settled VBG
+let fine_hi = equilibrium_v + 2m
+let fine_lo = equilibrium_v - 2m
+set fine_hi = "$&fine_hi"
+set fine_lo = "$&fine_lo"
+dc vforce $fine_hi $fine_lo -20u
+let drive_fine = 1e6*i(vforce)
+meas dc vbg_op_v when drive_fine=0 rise=1
+setplot dc1
 
 * stable operating points: the drive turns from sinking to sourcing as VBG falls
 let crossings = 0

@@ -1,4 +1,4 @@
-* fieref tc: settled VBG, output source against core load and second-stage current at each temperature
+* fieref tc: settled VBG, output source against core load, second-stage current, the amplifier's inputs and outputs and the gate clamp's current at each temperature
 .include spice/fieref.spice
 * VDDA ramps in 50 us: on the 10 us ramp an HBT of the extracted core could stall the
 * solver at -40 C and 105 C; the settled VBG is the same
@@ -9,7 +9,8 @@ rddd vddd_s vddd 1
 .include benches/inc/mission_pins.inc
 .include benches/inc/dut.inc
 .include benches/inc/logic_held.inc
-.save v(vbg) v(xdut.va) v.xdut.vsource#branch v.xdut.vstage#branch
+.save v(vbg) v(xdut.va) v(xdut.vb) v(xdut.d1) v(xdut.d2) v.xdut.vsource#branch v.xdut.vstage#branch
++ v.xdut.vclamp#branch
 
 .control
 foreach temperature -40 -25 -10 5 20 27 35 50 65 80 95 105
@@ -38,10 +39,18 @@ foreach temperature -40 -25 -10 5 20 27 35 50 65 80 95 105
   meas tran m_vbe avg v(xdut.va) from=120u to=150u
   meas tran m_src avg v.xdut.vsource#branch from=120u to=150u
   meas tran m_i2 avg v.xdut.vstage#branch from=120u to=150u
+  let vab = v(xdut.va) - v(xdut.vb)
+  let d12 = v(xdut.d1) - v(xdut.d2)
+  meas tran m_vab avg vab from=120u to=150u
+  meas tran m_d12 avg d12 from=120u to=150u
+  meas tran m_clamp avg v.xdut.vclamp#branch from=120u to=150u
   let src_load = m_src/(m_src - m_i2)
   let i2_ua = 1e6*m_i2
+  let va_vb_uv = 1e6*m_vab
+  let d1_d2_mv = 1e3*m_d12
+  let clamp_na = 1e9*m_clamp
   echo "point $temperature"
-  print m_vbg m_vbe src_load i2_ua
+  print m_vbg m_vbe src_load i2_ua va_vb_uv d1_d2_mv clamp_na
   destroy all
 end
 .endc

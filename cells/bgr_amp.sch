@@ -11,6 +11,7 @@ C {iopin.sym} -600 -360 0 0 {name=p2 lab=D2}
 C {iopin.sym} -600 -320 0 0 {name=p3 lab=TAIL}
 C {iopin.sym} -600 -280 0 0 {name=p4 lab=VBG}
 C {iopin.sym} -400 -280 0 0 {name=p12 lab=SRC}
+C {iopin.sym} -400 -240 0 0 {name=p13 lab=CL}
 C {iopin.sym} -600 -240 0 0 {name=p5 lab=PB}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=PC}
 C {iopin.sym} -600 -160 0 0 {name=p7 lab=NB}
@@ -18,14 +19,13 @@ C {iopin.sym} -600 -120 0 0 {name=p8 lab=PDH}
 C {iopin.sym} -600 -80 0 0 {name=p9 lab=PDL}
 C {iopin.sym} -600 -40 0 0 {name=p10 lab=VDDA}
 C {iopin.sym} -600 0 0 0 {name=p11 lab=VSSA}
-T {PDL is not used here: PB and PC are pulled to VDDA in bgr_bias} -600 0 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPT1 l=4u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPT1 l=4u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l12 lab=PB}
 C {lab_pin.sym} 20 -230 0 1 {name=l13 lab=VDDA}
 C {lab_pin.sym} 20 -170 0 1 {name=l14 lab=TA}
 C {lab_pin.sym} 20 -200 0 1 {name=l15 lab=VDDA}
-T {tail: 6 units, 6 uA} 60 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPT1C l=1u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail: 8 units, 8 uA; D2 rises with it, towards D1 at the larger source}  60 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPT1C l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l16 lab=PC}
 C {lab_pin.sym} 20 -30 0 1 {name=l17 lab=TA}
 C {lab_pin.sym} 20 30 0 1 {name=l18 lab=TAIL}
@@ -43,19 +43,19 @@ C {lab_pin.sym} 420 270 0 1 {name=l25 lab=D1}
 C {lab_pin.sym} 420 330 0 1 {name=l26 lab=VSSA}
 C {lab_pin.sym} 420 300 0 1 {name=l27 lab=VSSA}
 T {equal to MN3; D1 drives the second stage} 460 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MN6 l=16u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MN6 l=16u w=38u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l28 lab=D1}
 C {lab_pin.sym} 820 270 0 1 {name=l29 lab=VBG}
 C {lab_pin.sym} 820 330 0 1 {name=l30 lab=VSSA}
 C {lab_pin.sym} 820 300 0 1 {name=l31 lab=VSSA}
-T {second stage: twice MN3's density share, 5 to 6 uA} 860 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MPO l=4u w=68u ng=17 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -200 0 0 {name=l32 lab=PB}
+T {second stage: 6 to 13 uA; at 38 um D1 sits 17 to 30 mV below D2 and moves by under 1.5 mV over temperature, so the offset that D1 - D2 sets through the drain conductance of the pair and the mirror hardly drifts} 860 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MPO l=4u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -200 0 0 {name=l32 lab=GF}
 C {lab_pin.sym} 820 -230 0 1 {name=l33 lab=VDDA}
 C {lab_pin.sym} 820 -170 0 1 {name=l34 lab=OA}
 C {lab_pin.sym} 820 -200 0 1 {name=l35 lab=VDDA}
-T {output source: 17 units, 1.4 x the core load} 860 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPOC l=1u w=68u ng=17 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {output source: 20 units, 1.6 x the core load at ss_cold, so MN6 keeps its current under 2 uA of load} 860 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPOC l=1u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l36 lab=PC}
 C {lab_pin.sym} 820 -30 0 1 {name=l37 lab=OA}
 C {lab_pin.sym} 820 30 0 1 {name=l38 lab=SRC}
@@ -99,21 +99,37 @@ C {lab_pin.sym} 420 870 0 1 {name=l211 lab=GR}
 C {lab_pin.sym} 420 930 0 1 {name=l212 lab=GM}
 C {lab_pin.sym} 420 900 0 1 {name=l213 lab=VSSA}
 T {level shift for MCL's gate, half MCL's width} 460 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1100 0 0 {name=MR1 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1100 0 0 {name=MR1 l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1100 0 0 {name=l220 lab=GM}
 C {lab_pin.sym} 420 1070 0 1 {name=l221 lab=GM}
 C {lab_pin.sym} 420 1130 0 1 {name=l222 lab=VSSA}
 C {lab_pin.sym} 420 1100 0 1 {name=l223 lab=VSSA}
-T {MN6 replica at about a tenth of its current density: GM sits below D1 at the operating point} 460 1090 0 0 0.2 0.2 {}
+T {MN6 replica at about a tenth of its current density: GM sits below D1 at the operating point and under 2 uA of load} 460 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MCL l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 900 0 0 {name=l230 lab=GR}
-C {lab_pin.sym} 820 870 0 1 {name=l231 lab=VDDA}
+C {lab_pin.sym} 820 870 0 1 {name=l231 lab=CL}
 C {lab_pin.sym} 820 930 0 1 {name=l232 lab=D1}
 C {lab_pin.sym} 820 900 0 1 {name=l233 lab=VSSA}
-T {clamp: sources into D1 only when D1 falls to GM; 40 um keeps D1 within 20 mV of GM against the whole tail} 860 890 0 0 0.2 0.2 {}
+T {clamp: sources into D1 only when D1 falls to GM; 40 um keeps D1 within 20 mV of GM against the whole tail; drain on a port of its own, joined to VDDA in the top through a current probe}  860 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MNPDG l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l240 lab=PDH}
 C {lab_pin.sym} 1220 870 0 1 {name=l241 lab=GR}
 C {lab_pin.sym} 1220 930 0 1 {name=l242 lab=VSSA}
 C {lab_pin.sym} 1220 900 0 1 {name=l243 lab=VSSA}
 T {power-down: clamp off} 1260 890 0 0 0.2 0.2 {}
+T {SOURCE GATE FILTER} -600 1400 0 0 0.5 0.5 {}
+T {MPO's gate follows PB below the corner and VDDA above it, so the source's Vsg holds where the bias loop no longer tracks VDDA} -600 1440 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RF w=0.5e-6 l=5800e-6 model=rppd body=VDDA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l300 lab=PB}
+C {lab_pin.sym} 0 1630 0 0 {name=l301 lab=GF}
+T {3 MOhm: draws at most 0.3 uA from PB while the kick pulls it; over an n-well on VDDA, so its body capacitance adds to CG} 20 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CG model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1570 0 0 {name=l302 lab=GF}
+C {lab_pin.sym} 800 1630 0 0 {name=l303 lab=VDDA}
+T {1.5 pF, bottom plate on VDDA: corner near 30 kHz with RF} 820 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1600 0 0 {name=MPDG l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1600 0 0 {name=l310 lab=PDL}
+C {lab_pin.sym} 1220 1570 0 1 {name=l311 lab=VDDA}
+C {lab_pin.sym} 1220 1630 0 1 {name=l312 lab=GF}
+C {lab_pin.sym} 1220 1600 0 1 {name=l313 lab=VDDA}
+T {power-down: source gate to VDDA at once, not after RF CG} 1260 1590 0 0 0.2 0.2 {}

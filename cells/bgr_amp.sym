@@ -28,6 +28,9 @@ T {VBG} -75 -105 0 0 0.2 0.2 {}
 B 5 77.5 -103 82.5 -97 {name=SRC dir=inout}
 L 7 80 -100 100 -100 {}
 T {SRC} 45 -105 0 0 0.2 0.2 {}
+B 5 77.5 -63 82.5 -57 {name=CL dir=inout}
+L 7 80 -60 100 -60 {}
+T {CL} 55 -65 0 0 0.2 0.2 {}
 B 5 -82.5 -63 -77.5 -57 {name=PB dir=inout}
 L 7 -100 -60 -80 -60 {}
 T {PB} -75 -65 0 0 0.2 0.2 {}

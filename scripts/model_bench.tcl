@@ -183,6 +183,13 @@ proc supply_rejection {model temperature} {
     if {abs($operating - $vbg) > 0.05} {
         error "the bandgap blocks settled at VBG = $operating V, not near the model's $vbg V"
     }
+    # the AC operating point is the settled one, node by node, or the fit describes another
+    # circuit
+    set agreement [session::agreement $log [measure::run_file settled.dat] \
+        {vbg_op_v vbg gf_op_v xamp.gf pb_op_v pb d1_op_v d1}]
+    if {$agreement > 0.1} {
+        error "the supply-rejection block's operating point is [format %.3g $agreement] mV from the settled blocks"
+    }
     set data [measure::read_data [measure::run_file model_psrr.dat]]
     lassign [measure::complex $data v(vbg)] reals imaginaries
     set frequencies [measure::scale $data frequency]
@@ -199,6 +206,7 @@ proc supply_rejection {model temperature} {
     }
     set fit [modelfit::psrr_fit $kept_frequencies $kept_reals $kept_imaginaries]
     dict set fit vbg_op_v $operating
+    dict set fit op_err_mv $agreement
     dict set fit db_10k [expr {-20 * log10([modelfit::psrr_magnitude $fit 1e4])}]
     dict set fit db_10k_blocks [expr {-20 * log10(hypot([measure::interpolate $frequencies $reals 1e4], \
         [measure::interpolate $frequencies $imaginaries 1e4]))}]
@@ -379,6 +387,7 @@ measure::post {
     }
     dict set figures model_psrr_10k_db [expr {-20 * log10($ripple_gain)}]
     dict set figures blocks_psrr_10k_db [dict get $psrr db_10k_blocks]
+    dict set figures psrr_op_err_mv [dict get $psrr op_err_mv]
 
     # FITTED PARAMETERS
     set cluster [dict get $fits cluster]

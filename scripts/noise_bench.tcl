@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] model_fit.tcl]
 
 measure::post {
     set text [exec tclsh [file join [file dirname [info script]] op_bench.tcl] \
-        benches/settle.sp benches/noise.sp vbg_op_v vn_10k_nv vn_1k_nv]
+        benches/settle.sp benches/noise.sp vbg_op_v vn_10k_nv vn_1k_nv \
+        -agree vbg_op_v vbg gf_op_v xdut.xamp.gf pb_op_v xdut.pb d1_op_v xdut.d1]
     set figures [dict create]
     foreach line [split $text \n] {
         if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {

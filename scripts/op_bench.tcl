@@ -1,6 +1,9 @@
 # Small-signal bench at the macro's DC operating point.
-# Usage: tclsh scripts/op_bench.tcl SETTLE_DECK DECK FIGURE... [-pm POST_PM_ARGS...]
-# Each figure is read from the bench's log, or else from the settling session's.
+# Usage: tclsh scripts/op_bench.tcl SETTLE_DECK DECK FIGURE... [-agree FIGURE NODE...]
+#   [-pm POST_PM_ARGS...]
+# Each figure is read from the bench's log, or else from the settling session's. With
+# -agree, op_err_mv is the largest difference between each printed operating-point figure
+# and its node at the end of the settled transient.
 #
 # With the drawn core extracted, the DC solver alone finds no operating point: the rppd
 # units' internal nodes defeat Newton, gmin and source stepping, and ngspice's transient
@@ -25,8 +28,18 @@ measure::post {
         set pm [lrange $argv $split+1 end]
         set args [lrange $argv 0 $split-1]
     }
+    set split [lsearch -exact $args -agree]
+    if {$split < 0} {
+        set agree {}
+    } else {
+        set agree [lrange $args $split+1 end]
+        set args [lrange $args 0 $split-1]
+        if {![llength $agree] || [llength $agree] % 2} {
+            error "-agree takes pairs of a figure and a node"
+        }
+    }
     if {[llength $args] < 3} {
-        error "usage: op_bench.tcl SETTLE_DECK DECK FIGURE... \[-pm POST_PM_ARGS...\]"
+        error "usage: op_bench.tcl SETTLE_DECK DECK FIGURE... \[-agree FIGURE NODE...\] \[-pm POST_PM_ARGS...\]"
     }
     set names [lassign $args settle_deck deck]
 
@@ -40,6 +53,9 @@ measure::post {
         error "$name: the bandgap is not at its operating point (vbg_op_v outside 1.0 to 1.4 V or not printed)"
     }
     set figures [dict create]
+    if {[llength $agree]} {
+        dict set figures op_err_mv [session::agreement $log [measure::run_file settled.dat] $agree]
+    }
     # each figure from the bench, or else from the settled transient
     foreach figure $names {
         if {[catch {session::figure $log $figure} value]} {

@@ -128,14 +128,14 @@ proc session::figure {text name} {
         error "$name is printed [expr {[llength $values] / 2}] times, not once"
     }
     set value [lindex $values 1]
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || $value != $value} {
         error "$name is not a number: $value"
     }
     return $value
 }
 
-# NODE SETS: the last row of a record of every vector, node voltages only
-proc session::settled_nodeset {path} {
+# SETTLED ROW: the last row of a record of every vector, node voltages only, as a dict
+proc session::settled_row {path} {
     set channel [open $path r]
     set header [gets $channel]
     set last ""
@@ -150,7 +150,7 @@ proc session::settled_nodeset {path} {
     if {[lindex $names 0] ne "time" || [llength $values] != [llength $names]} {
         error "$path: a header starting with time and a last row of [llength $names] values expected"
     }
-    set lines {}
+    set row [dict create]
     foreach name $names value $values {
         if {![string is double -strict $value] || $value != $value} {
             error "$path: $name ends at $value"
@@ -159,10 +159,37 @@ proc session::settled_nodeset {path} {
         if {$name eq "time" || [string match *#* $name]} {
             continue
         }
+        dict set row $name $value
+    }
+    if {[dict size $row] < 10} {
+        error "$path: only [dict size $row] nodes"
+    }
+    return $row
+}
+
+# NODE SETS: the settled row as .nodeset lines
+proc session::settled_nodeset {path} {
+    set lines {}
+    dict for {name value} [settled_row $path] {
         lappend lines ".nodeset v($name)=$value"
     }
-    if {[llength $lines] < 10} {
-        error "$path: only [llength $lines] nodes"
-    }
     join $lines \n
+}
+
+# AGREEMENT: the largest difference, in mV, between the operating point that a session
+# printed (figure names) and the settled row (node names), over pairs {figure node ...}
+proc session::agreement {log path pairs} {
+    set row [settled_row $path]
+    set largest 0.0
+    foreach {figure node} $pairs {
+        if {![dict exists $row $node]} {
+            error "$path: no settled value of $node"
+        }
+        set difference [expr {abs([figure $log $figure] - [dict get $row $node])}]
+        set largest [expr {max($largest, $difference)}]
+    }
+    if {![llength $pairs]} {
+        error "no node to compare"
+    }
+    expr {1e3 * $largest}
 }

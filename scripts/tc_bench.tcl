@@ -20,7 +20,7 @@ measure::post {
     set ptat [dict create]
     set plain [dict create]
     foreach temperature $temperatures {
-        lassign [dict get $points $temperature] vbg vbe ratio stage
+        lassign [dict get $points $temperature] vbg vbe ratio stage offset mirror clamp
         set tag [string map {- m} $temperature]
         lappend rows [list $temperature $vbg $vbe]
         dict set ptat $temperature [expr {$vbg - (1 + $r1_r3) * $vbe}]
@@ -28,6 +28,9 @@ measure::post {
         lappend ratios $ratio
         dict set figures src_load_$tag $ratio
         dict set figures i2_ua_$tag $stage
+        dict set figures va_vb_uv_$tag $offset
+        dict set figures d1_d2_mv_$tag $mirror
+        dict set figures clamp_na_$tag $clamp
     }
 
     # data for the record and for box_tc

@@ -14,15 +14,17 @@ xls_selb selb_d selb selb_b VDDD VDDA VSSA ls_up
 
 * BANDGAP
 xcore VBG va vb tail d1 d2 VSSA bgr_core
-xamp d1 d2 tail vbg_stage vbg_source pb pc nb pdh pdl VDDA VSSA bgr_amp
+xamp d1 d2 tail vbg_stage vbg_source clamp pb pc nb pdh pdl VDDA VSSA bgr_amp
 xbias pb pc nb pbt kick tenh pdh pdl VDDA VSSA bgr_bias
 xstart VBG kick va pdl VDDA VSSA bgr_start
 
 * CURRENT PROBES
-* The output source's drain and the second stage reach VBG through 0 V sources, so that
-* benches read both currents at the top level whether bgr_amp is a schematic or drawn.
+* The output source's drain and the second stage reach VBG, and the gate clamp's drain
+* VDDA, through 0 V sources, so that benches read these currents at the top level
+* whether bgr_amp is a schematic or drawn.
 vsource vbg_source VBG 0
 vstage VBG vbg_stage 0
+vclamp VDDA clamp 0
 
 * TEST PATH
 xmux VBG va muxo sela selb tenh VDDA VSSA tmux

@@ -382,6 +382,21 @@ section "settled node sets" {
     fails "nodeset: empty file" {session::settled_nodeset [file join $cases bad_empty.dat]} "*header starting with time*"
 }
 
+section "operating point against the settled row" {
+    # the settled row has vbg 1.03 and xdut.pb 1.09
+    set settled [file join $cases settled_ok.dat]
+    set log "vbg_op_v = 1.04\npb_op_v = 0.9\n"
+    near "agreement: largest of both nodes" {session::agreement $log $settled {vbg_op_v vbg pb_op_v xdut.pb}} 190.0 1e-9
+    near "agreement: pairs in the other order" {session::agreement $log $settled {pb_op_v xdut.pb vbg_op_v vbg}} 190.0 1e-9
+    near "agreement: one node, bench above" {session::agreement $log $settled {vbg_op_v vbg}} 10.0 1e-9
+    near "agreement: one node, bench below" {session::agreement "vbg_op_v = 1.025" $settled {vbg_op_v vbg}} 5.0 1e-9
+    fails "agreement: node not in the record" {session::agreement $log $settled {vbg_op_v xdut.xamp.gf}} "*no settled value of xdut.xamp.gf*"
+    fails "agreement: figure not printed" {session::agreement $log $settled {d1_op_v xdut.d1}} "*printed 0 times*"
+    fails "agreement: figure garbled" {session::agreement "vbg_op_v = nan" $settled {vbg_op_v vbg}} "*not a number*"
+    fails "agreement: nothing to compare" {session::agreement $log $settled {}} "*no node to compare*"
+    fails "agreement: record missing" {session::agreement $log [file join $cases nothere.dat] {vbg_op_v vbg}} "*no such file*"
+}
+
 # NOISE CONTRIBUTORS
 section "noise groups" {
     set groups [measure::noise_groups [file join $cases noise_summary.txt] 1e4]

@@ -2,7 +2,7 @@
 * the bench joins vbga (amplifier output) to vbg (core, start-up, mux and load) and
 * drives VDDA
 xcore vbg va vb tail d1 d2 0 bgr_core
-xamp d1 d2 tail vbga vbga pb pc nb 0 vdda vdda 0 bgr_amp
+xamp d1 d2 tail vbga vbga vdda pb pc nb 0 vdda vdda 0 bgr_amp
 xbias pb pc nb pbt kick 0 0 vdda vdda 0 bgr_bias
 xmux vbg va muxo 0 0 0 vdda 0 tmux
 xbuf muxo test_out pbt 0 vdda vdda 0 tbuf
