@@ -2,7 +2,9 @@
 * supply-rejection and test-path blocks
 
 * SUPPLIES AND CONTROLS, mission mode
-vdda vdda_s 0 pwl(0 0 2u 0 12u {vdd})
+* VDDA ramps in 50 us with steps of at most 50 ns: on a 10 us ramp, and on this one with
+* longer steps, an HBT of the extracted core stalled the solver in the start-up at tt
+vdda vdda_s 0 pwl(0 0 2u 0 52u {vdd})
 rdda vdda_s vdda 0.5
 vpdh pdh 0 0
 vpdl pdl vdda 0
@@ -15,11 +17,14 @@ xbias pb pc nb pbt kick tenh pdh pdl vdda 0 bgr_bias
 xstart vbg kick va pdl vdda 0 bgr_start
 cvbg vbg 0 2p
 
+* the bench's own 1e12 Ohm shunt on every node, so that both simulate one circuit
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.2u 150u 149u
+tran 0.2u 200u 199u 0.05u
 wrdata settled.dat all
 .endc
 .end

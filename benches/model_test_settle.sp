@@ -1,13 +1,18 @@
 * fieref model block: the test path's blocks settled from a VDDA ramp, for its node sets
-vdda vdda_s 0 pwl(0 0 2u 0 12u {vdd})
+* VDDA ramps in 50 us with steps of at most 50 ns: on a 10 us ramp, and on this one with
+* longer steps, an HBT of the extracted core stalled the solver in the start-up at tt
+vdda vdda_s 0 pwl(0 0 2u 0 52u {vdd})
 rdda vdda_s vdda 0.5
 .include benches/inc/model_test_blocks.inc
+
+* the bench's own 1e12 Ohm shunt on every node, so that both simulate one circuit
+.option rshunt=1e12
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.2u 150u 149u
+tran 0.2u 200u 199u 0.05u
 wrdata settled.dat all
 .endc
 .end

@@ -6,9 +6,9 @@
 .include benches/inc/logic_held.inc
 * The sparse solver, since KLU gives no .noise results. With its default pivot threshold it
 * found no operating point of the unit-by-unit resistor string within minutes; the rppd
-* units' thermal nodes, which carry nothing with self-heating off, get a 1e15 Ohm shunt
-* (1 fA at 1 V) so that the matrix is not singular.
-.option sparse pivrel=1e-5 rshunt=1e15
+* units' thermal nodes, which carry nothing with self-heating off, get a shunt so that the
+* matrix is not singular: 1e12 Ohm (1 pA at 1 V), as in the settling deck and the AC benches.
+.option sparse pivrel=1e-5 rshunt=1e12
 * the noise analysis keeps its operating point as a plot of its own
 .option keepopinfo
 

@@ -4,9 +4,10 @@
 .include benches/inc/mission_pins.inc
 .include benches/inc/dut.inc
 .include benches/inc/logic_held.inc
-* KLU, as for the transients, from the settled node sets; the rppd units' thermal nodes
-* get the noise bench's 1e15 Ohm shunt
-.option rshunt=1e15
+* KLU, as for the transients, from the settled node sets. Every node gets a 1e12 Ohm shunt
+* (1 pA at 1 V): with the noise bench's 1e15 Ohm, Newton left the node sets of the psrr
+* bench at ff_hot for VBG at 0.73 V, and with 1e13 Ohm for 1.05 V.
+.option rshunt=1e12
 * the AC analysis keeps its operating point as a plot of its own
 .option keepopinfo
 

@@ -1,14 +1,22 @@
 * fieref settled from a VDDA ramp in mission mode, for the AC benches' operating point
 .include spice/fieref.spice
-.include benches/inc/supplies.inc
+* VDDA ramps in 50 us with steps of at most 50 ns: on a 10 us ramp, and on this one with
+* longer steps, an HBT of the extracted core stalled the solver in the start-up at tt
+vdda vdda_s 0 pwl(0 0 2u 0 52u {vdd})
+rdda vdda_s vdda 0.5
+vddd vddd_s 0 pwl(0 0 1u {vddd})
+rddd vddd_s vddd 1
 .include benches/inc/mission_pins.inc
 .include benches/inc/dut.inc
+
+* the bench's own 1e12 Ohm shunt on every node, so that both simulate one circuit
+.option rshunt=1e12
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.2u 150u 149u
+tran 0.2u 200u 199u 0.05u
 wrdata settled.dat all
 .endc
 .end

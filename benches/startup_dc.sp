@@ -26,9 +26,11 @@ let inj_max_ua = m_inj_max
 print inj_max_ua
 meas dc equilibrium_v when drive_ua=0 rise=1
 
-* the crossing again, in 20 uV steps over 4 mV around it, for its agreement with the settled VBG
-let fine_hi = equilibrium_v + 2m
-let fine_lo = equilibrium_v - 2m
+* the crossing again, in 20 uV steps over 12 mV around it, for its agreement with the
+* settled VBG: the drive turns over within a few mV, so the 5 mV sweep's interpolated
+* crossing can lie 2.5 mV off
+let fine_hi = equilibrium_v + 6m
+let fine_lo = equilibrium_v - 6m
 set fine_hi = "$&fine_hi"
 set fine_lo = "$&fine_lo"
 dc vforce $fine_hi $fine_lo -20u

@@ -20,11 +20,11 @@ C {iopin.sym} -600 -80 0 0 {name=p9 lab=PDL}
 C {iopin.sym} -600 -40 0 0 {name=p10 lab=VDDA}
 C {iopin.sym} -600 0 0 0 {name=p11 lab=VSSA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPT1 l=4u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -200 0 0 {name=l12 lab=PB}
+C {lab_pin.sym} -20 -200 0 0 {name=l12 lab=GF}
 C {lab_pin.sym} 20 -230 0 1 {name=l13 lab=VDDA}
 C {lab_pin.sym} 20 -170 0 1 {name=l14 lab=TA}
 C {lab_pin.sym} 20 -200 0 1 {name=l15 lab=VDDA}
-T {tail: 8 units, 8 uA; D2 rises with it, towards D1 at the larger source}  60 -210 0 0 0.2 0.2 {}
+T {tail: 8 units, 8 uA; D2 rises with it, towards D1 at the larger source; gate on GF, since a tail that follows PB rings D1 with the ripple above the mirror's pole} 60 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPT1C l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l16 lab=PC}
 C {lab_pin.sym} 20 -30 0 1 {name=l17 lab=TA}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1220 930 0 1 {name=l242 lab=VSSA}
 C {lab_pin.sym} 1220 900 0 1 {name=l243 lab=VSSA}
 T {power-down: clamp off} 1260 890 0 0 0.2 0.2 {}
 T {SOURCE GATE FILTER} -600 1400 0 0 0.5 0.5 {}
-T {MPO's gate follows PB below the corner and VDDA above it, so the source's Vsg holds where the bias loop no longer tracks VDDA} -600 1440 0 0 0.25 0.25 {}
+T {the gates of MPO and MPT1 follow PB below the corner and VDDA above it, so the source's and the tail's Vsg hold where the bias loop no longer tracks VDDA} -600 1440 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RF w=0.5e-6 l=5800e-6 model=rppd body=VDDA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1570 0 0 {name=l300 lab=PB}
 C {lab_pin.sym} 0 1630 0 0 {name=l301 lab=GF}

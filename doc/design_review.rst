@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design against the specification. Findings 1 to 10 are
 those of the design review of the plan; R2.1 and R2.2 come from a second reading of it.
-Findings 11 to 15 come from the review of the drawn core, the model and CI time, and 16
+Findings 11 to 15 come from the review of the drawn core, the model and CI time, 16
 to 21 from the review of the macro on its drawn core, its output current and its supply
-rejection. M1 to M6 come from the review of the first cut on the schematic.
+rejection, and 22 to 24 from the review of the output-stage repair. M1 to M6 come from
+the review of the first cut on the schematic.
 Each fix was taken into the plan and then into the circuit. The last column names the
 bench or run that covers the fix. Benches in it run at every corner in CI unless the
 column says otherwise.
@@ -179,11 +180,10 @@ column says otherwise.
        level and MCL sources into D1, so the clamp sets the droop (9.7 mV at 2 uA); a
        stronger source charges VBG faster after the release.
      - serious
-     - Not yet mended: the load bench measures it on the extracted core (3.0, 9.8 and
-       1.4 mV for 2 uA sourced at tt, ss_cold and ff_hot; 0.44 to 0.47 mV for 1 uA sunk),
-       and load_source stays on the open list with that figure. A repair after three
-       attempts (a 20-unit source behind the filter of finding 19) met the aim but has not
-       landed (doc/failures.md).
+     - The output source has 20 units (1.6 times the core load at ss_cold), its gate
+       behind the filter of finding 19, so the kick reaches it only through the filter and
+       MN6 keeps 3.9 uA under the load at ss_cold. The tail has 8 units and MN6 is 38 um
+       wide (finding 23). The figures are in README, from its named CI run.
      - load (rows load_source and load_sink) at every corner; the peak rows in CI and
        pd_release and vddd_loss at ss, -40 C, 3.6 V (make crossings).
    * - 18
@@ -197,11 +197,10 @@ column says otherwise.
        ripple; a MIM on PB delays the clamp and the start-up, and more CF alone needs about
        280 pF.
      - minor
-     - Not yet mended: the psrr bench measures the trough on the extracted core (24.5 to
-       24.8 dB at 280 to 355 kHz), and psrr_band stays on the open list with that figure.
-       MPO's own gate split from PB through 3 MOhm of rppd with 0.5 pF to VDDA, and a
-       start-up helper, met the aim after three attempts but has not landed
-       (doc/failures.md).
+     - MPO's own gate GF is split from PB by RF, 3 MOhm of rppd over an n-well on VDDA, and
+       held to VDDA by CG, 1.5 pF: the corner sits near 30 kHz, and the resistor's body
+       capacitance goes to VDDA, not VSSA. PB keeps its own speed for the clamp's bias and
+       the kick.
      - psrr prints psrr_min_db and its frequency over 10 Hz to 10 MHz (row psrr_band), with
        noise, loop and the peak rows.
    * - 20
@@ -222,6 +221,39 @@ column says otherwise.
        through M2's gate while the Vbe1 gate closes.
      - testmode prints test_out_peak_mv (row test_out_peak, 50 mV) at every corner, and
        settle_vbg_us and settle_vbe_us for the tester's waits.
+   * - 22
+     - A bypass of the source's gate filter that opens with the kick ties the larger source
+       to the kicked PB (1.359 V peak at ss, -40 C, 3.6 V) and leaves its gate at the
+       kicked level for 1.5 to 5 us while D1 still settles.
+     - serious
+     - No bypass and no helper: the source follows PB only through the filter, at every
+       moment of the start-up, so no state holds a switch on. The start-up is slower for
+       it (doc/failures.md), within the 50 us of the specification.
+     - startup_dc on the extraction (rows startup_states, startup_drive,
+       release_above_false, release_below_final); pd_release and ramp_fast with their peak
+       and settling rows in CI and at ss, -40 C, 3.6 V (make crossings).
+   * - 23
+     - The repair raised the TC at ss_cold from 16.0 to 20.3 ppm/C, with no cause known;
+       matching MN6's density with the larger source lowers D1 towards the clamp.
+     - serious
+     - Cause found from the tc bench's new figures (VA - VB, D1 - D2 and the clamp's
+       current at each temperature): D1 - D2 rose by about 58 mV and drifted by 30 mV, and
+       the drain conductance of the pair and of the mirror made that an offset drift of
+       -64 uV against +22 uV before. The tail went to 8 units and MN6 to 38 um, which holds
+       D1 - D2 flat over temperature; the clamp stays under 1 nA. The worst TC stays 0.14
+       ppm/C over the repair's 16.5 ppm/C aim (three attempts in doc/failures.md).
+     - tc at every corner and supply (rows tc, tc_stretch and src_load; the new figures per
+       temperature); load at ss_cold.
+   * - 24
+     - A bench was taken as converged when VBG sat near 1.2 V, so an unsettled operating
+       point at one corner could still give a figure.
+     - serious
+     - Each small-signal bench and the model's supply-rejection block compares its
+       operating point (VBG, MPO's gate, PB, D1) with the end of its settled transient;
+       startup_dc starts from settled node sets and compares its crossing, found in 20 uV
+       steps, with the settled VBG.
+     - Rows psrr_op, noise_op, loop_op, buf_loop_op, model_psrr_op and startup_crossing (at
+       most 0.1 mV) at every corner; the model bench also stops above 0.1 mV.
    * - M1
      - Noise at ff_hot read 536 nV/rtHz against 600, an 11 % margin.
      - minor

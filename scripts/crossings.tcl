@@ -152,6 +152,35 @@ foreach {crossing extra} $crossings {
     }
 }
 
+# NETLISTS
+# the cells that the configuration and its includes simulate from an extraction
+proc extracted_cells {path} {
+    if {![file isfile $path]} {
+        error "missing configuration $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set cells {}
+    set name ""
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
+            lappend cells {*}[extracted_cells $included]
+        } elseif {[regexp {^\[} $line]} {
+            set name ""
+            set cell [expr {$line eq "\[\[cell\]\]"}]
+        } elseif {[info exists cell] && $cell && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
+        } elseif {$name ne "" && [regexp {^extracted\s*=\s*"([^"]+)"} $line -> netlist]} {
+            lappend cells "$name from $netlist (its extraction)"
+        }
+    }
+    return $cells
+}
+set extracted [extracted_cells $config]
+set netlists [expr {[llength $extracted] ? "[join $extracted {, }]; every other block from its\
+    schematic" : "every block from its schematic"}]
+
 # TABLE
 set commit [exec git rev-parse --short HEAD]
 set changes [exec git status --porcelain --untracked-files=no]
@@ -159,7 +188,8 @@ set state [expr {$changes eq "" ? "" : " with uncommitted changes"}]
 set when [clock format [clock seconds] -format "%Y-%m-%d %H:%M" -gmt 1]
 
 set text "Crossing runs of commit $commit$state, $when UTC, written by scripts/crossings.tcl\n"
-append text "(make crossings) from `signoff sim $config` at each crossing corner.\n\n"
+append text "(make crossings) from `signoff sim $config` at each crossing corner.\n"
+append text "Netlists: $netlists.\n\n"
 append text "| crossing | bench | row | figure | value | limit | result |\n"
 append text "|---|---|---|---|---|---|---|\n"
 set counts [dict create met 0 missed 0 failed 0 stretch 0 typical 0]

@@ -197,9 +197,9 @@ set characteristics {
     {"TC, box, -40 to 105 C, VDDA 3.6 V" core tc.tc_ppm vdd=3.6 3 1 ppm/C "75 (35 stretch)" "extracted core, dummies kept"}
     {"PSRR from VDDA, 10 kHz" macro psrr.psrr_10k_db "" 3 1 dB "at least 40" "extracted core"}
     {"PSRR from VDDA, 1 MHz" macro psrr.psrr_1m_db "" 3 1 dB "at least 20 (stretch)" "extracted core"}
-    {"PSRR from VDDA, lowest from 10 Hz to 10 MHz" macro psrr.psrr_min_db "" 3 1 dB "40 (project row, open)" "extracted core"}
+    {"PSRR from VDDA, lowest from 10 Hz to 10 MHz" macro psrr.psrr_min_db "" 3 1 dB "40 (project row)" "extracted core"}
     {"frequency of the lowest PSRR" macro psrr.psrr_min_hz "" 3 1e-3 kHz "" "extracted core"}
-    {"VBG shift, 2 uA sourced from VBG" macro load.load_src_mv "" 2 1 mV "1 (project row, open)" "extracted core"}
+    {"VBG shift, 2 uA sourced from VBG" macro load.load_src_mv "" 2 1 mV "1 (project row)" "extracted core"}
     {"VBG shift, 1 uA sunk into VBG" macro load.load_sink_mv "" 2 1 mV "1 (project row)" "extracted core"}
     {"output noise density, 10 kHz" macro noise.vn_10k_nv "" 3 1 nV/rtHz 600 "extracted core"}
     {"output noise density, 1 kHz" macro noise.vn_1k_nv "" 3 1 nV/rtHz "" "extracted core"}

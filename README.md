@@ -10,8 +10,10 @@ scale pair R3 that lifts the HBT's low zero-TC voltage to 1.22 V. Every resistor
 of one rppd unit, in the counts of cells/bgr_core.counts (R1 26, R2 3, R3 152), which the
 layout script, the schematic generator and the tc bench all read. A two-stage Miller
 amplifier drives VBG, and its output source follows a PTAT current reference that tracks the
-core's own load; a clamp holds the second stage's gate near its threshold through the
-start-up, so VBG does not overshoot the 1.2 V domain. The test logic is synthesisable
+core's own load. The gates of that source and of the amplifier's tail reach the reference
+through an RC filter held to VDDA, so supply ripple above about 30 kHz does not move their
+currents; a clamp holds the second stage's gate near its threshold through the start-up,
+so VBG does not overshoot the 1.2 V domain. The test logic is synthesisable
 SystemVerilog behind four non-latching level shifters, taken through the stock OpenROAD
 flow, and a real-number SystemVerilog model, fitted at each corner to block simulations,
 stands for the macro in the logic's bench and in long records. bgr_core is drawn, and every
@@ -127,6 +129,32 @@ from the stock OpenROAD flow.
 | largest move of settled VBG while a 2 uA load is sourced from it, from a settled transient | at most 1 | 9.844 | mV | ss_cold | 1.414 | 9.844 | missed on the schematic |
 | largest move of settled VBG while a 1 uA load is sunk into it, from a settled transient | at most 1 | 0.468 | mV | ss_cold | 0.444 | 0.468 | met on the schematic |
 | rejection of VDDA ripple at VBG, lowest from 10 Hz to 10 MHz (its frequency is psrr_min_hz) | at least 40 | 24.477 | dB | ss_cold | 24.477 | 24.827 | missed on the schematic |
+
+## Use
+
+On a clean checkout, with the tools of this machine (section Make targets):
+
+```
+make          # the views, then the top bench at tt
+make model    # the views, then the model bench at tt
+```
+
+`make` netlists the leaf cells with xschem, compiles the test logic for Icarus, draws the
+core with KLayout's Python, extracts it through `signoff extract` and drops its shorted
+dummies, then runs the top bench at tt. It prints VBG, the VDDA current, the amplifier's
+input offset (VA - VB) and the pair's dVbe, the rows that bench meets (vbg_typ, vbg,
+idda), and a last line that says a single bench at one corner is not a sign-off.
+
+`make model` builds the same views and runs the model bench at tt: block simulations of
+one HBT cluster, the 1:8 pair, one rppd unit, the amplifier, the supply path and the test
+path, the fitted real-number model in Icarus over the temperature grid, and the whole macro
+on transistors over the same grid. It prints the fitted parameters, the agreement
+(err_mv, at most 2 mV) and the model's own TC, VBG at 27 C, dVbe and PTAT figures with
+their rows. Its run folder is build/sim-model-tt.
+
+`make test` is CI's whole check; only its SIGNOFF PASS lines sign anything off.
+
+## Results in detail
 
 The drawn core's own configuration, signoff/bgr_core.toml, in the same run: zero DRC errors,
 an LVS match, and the TC of the whole macro with bgr_core simulated from Magic's netlist,
@@ -348,7 +376,7 @@ over the two corners (5 % derate); flow and timing took 61 s.
 Everything the flow writes stays in build/flow; its GDS and ODB are not committed, and
 the flow's own `make lvs` is not used.
 
-## Use
+## Make targets
 
 ```
 make          # netlists from the schematics, the logic, the core's GDS, then the typical top bench

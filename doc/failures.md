@@ -391,15 +391,16 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
 - Fix: the deck gives every node the 1e15 Ohm shunt of the small-signal decks (1 fA at
   1 V). The sweep then runs in 10 s at ss_cold with the same figures as the sparse solver.
 
-## Output current and supply rejection: a repair that did not land
+## Output current and supply rejection
 
 - Seen: with 2 uA drawn from VBG it moved by 3.0, 9.8 and 1.4 mV at tt, ss_cold and ff_hot
   (load bench, extracted core), and the rejection of VDDA ripple had a trough of 24.5 dB
   near 300 kHz at every corner (psrr bench).
 - Cause: at ss_cold MN6 keeps 1.8 of its 3.6 uA under the load, D1 falls to 88 mV above
   GM and the gate clamp MCL sources 36 nA into D1, which the input pair must balance. The
-  ripple enters through the output source, whose Vsg follows VDDA only within the bias
-  loop's bandwidth.
+  ripple enters through the output source: PB follows VDDA to within -46 dB at 1 kHz and
+  only -31 dB at 316 kHz, and the source's current follows the difference (3.5 uA per volt
+  of ripple at 316 kHz, where the loop's output impedance is about 16 kOhm).
 - Attempts on the output current (schematic; 2 uA drawn at tt / ss_cold / ff_hot, VBG's
   peak on the release of PD at ss, -40 C, 3.6 V):
   1. Clamp threshold lowered (MR1 16/4 to 64/4 um): 0.75 / 1.43 / 0.80 mV; peak 1.344 V.
@@ -416,8 +417,91 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   3. 3 MOhm with 0.5 pF, a start-up helper that drives VBG from a PB mirror below a trip
      0.17 to 0.27 V above the release, and a bypass of the resistor while it drives:
      44.1 / 43.6 / 44.0 dB, noise and loop margin as before, peaks under 1.26 V.
-- Not landed: on the extracted core the last design gave 0.52 to 0.79 mV under the 2 uA
-  load and 43.5 to 44.0 dB where the benches converged, but startup_dc lost its forced-VBG
-  sweep at tt, the model's settling block failed at ss_cold and the psrr bench failed at
-  ff_hot, so the circuit stays as it was and both rows stay open with the figures above.
-  Its TC at ss_cold rose to 20.3 ppm/C (16.0 before) with the larger MN6 current.
+- First landing: attempt 3 on the extracted core gave 0.52 to 0.79 mV and 43.5 to 44.0 dB
+  where the benches converged, but startup_dc lost its forced-VBG sweep at tt, the model's
+  settling block failed at ss_cold and the psrr bench at ff_hot, and the TC at ss_cold rose
+  to 20.3 ppm/C, so it did not land.
+- Fix: the 20-unit source with its gate GF behind RF (3 MOhm of rppd, 0.5 um wide, over an
+  n-well on VDDA) and CG (1.5 pF MIM to VDDA), a corner near 30 kHz, with no helper and no
+  bypass. RF draws at most 0.3 uA from PB while the kick pulls it, under a third of the
+  kick, so the slow ramp no longer stalls, and the kick reaches the source only through
+  the filter. The start-up is slower for it (below). The benches converge at every corner
+  from settled node sets (next note), the TC is restored by the tail and MN6 (note after
+  it), and both rows are met on the extracted core (figures in README).
+- Once the tail had 8 units, the trough at ff_hot fell to 40.1 dB at 500 kHz with only the
+  source filtered: PB's error (-27 dB there) times the tail's transconductance gave a
+  ripple current in the pair's common source, which the mirror no longer cancels above
+  its pole, so D1 and MN6 carried it. The tail MPT1 now takes its gate from GF as well:
+  47.3 dB at ff_hot. A larger CG (2.5 and 3.7 pF) or a MIM on PC had made it worse (39.6,
+  39.2 and 39.1 dB) and were dropped.
+
+## Forced-VBG sweep lost at tt with the source's gate filter
+
+- Seen: startup_dc at tt stopped at its first point (VBG forced to 1.3 V) with "Transient
+  op failed, timestep too small" once the filter was in, and equally with RF as an ideal
+  resistor, with RF shorted, and with the old 17-unit source in the same deck. The
+  committed circuit had reached that point only through ngspice's transient fallback.
+- Cause: a plain operating point from zero of the extracted core with VBG forced is
+  marginal (the rppd units' internal nodes; "the temperature limiting function received
+  NaN"), and any change of the amplifier tips it.
+- Fix: scripts/startup_dc_bench.tcl settles the same wiring from a VDDA ramp
+  (benches/startup_settle.sp) and runs the sweep from its node sets. The sweep then finds
+  its crossing again in 20 uV steps over 12 mV, and the bench prints how far that crossing
+  lies from the settled VBG (row startup_crossing, at most 0.1 mV; 0.5 uV at tt). A 4 mV
+  window missed the crossing at ss_cold, where the 5 mV sweep's interpolated crossing lay
+  2.5 mV off. The AC and noise benches and the model's supply-rejection block print the
+  same agreement for VBG, MPO's gate, PB and D1 (rows psrr_op, noise_op, loop_op,
+  buf_loop_op, model_psrr_op).
+
+## Operating points lost with the new amplifier
+
+- Seen: in the first whole run with the repaired amplifier, psrr at ff_hot found VBG at
+  0.73 V from the settled node sets (NaN in its record), and buf_loop's settling transient
+  at tt stopped at 20 us with "timestep too small" on an HBT of the extracted core.
+- Cause: with the noise bench's 1e15 Ohm shunt, Newton left the node sets (VBG 0.73 V;
+  1.05 V with 1e13 Ohm). The HBT stalled in the start-up of a 10 us VDDA ramp, as the tc
+  bench's points had before.
+- Fix: the AC decks and the model's blocks on KLU shunt every node with 1e12 Ohm (1 pA at
+  1 V), which lands on the settled point, and every settling deck ramps VDDA in 50 us and
+  ends at 200 us, as the tc bench does. The agreement rows above hold each bench to the
+  settled point.
+
+## TC rose with the larger output source
+
+- Seen: with the 20-unit source the TC at ss_cold, 3.0 V rose from 16.0 to 20.4 ppm/C.
+- Cause: the tc bench now prints VA - VB, D1 - D2 and the clamp's current at every
+  temperature. D1 - D2 moved from -28..-21 mV to +30..+60 mV over -40 to 105 C, because MN6
+  carries 5.9 to 9.4 uA instead of 3.6 to 6.0 uA, and the drain conductance of the input
+  pair and of the mirror turns D1 - D2 into an input offset of about -1 uV per mV cold and
+  -2 uV per mV hot. VA - VB's drift went from +22 to -64 uV, 0.7 mV at VBG (G = 10.7). The
+  clamp carries under 1 nA at the operating point and plays no part.
+- Attempts (extracted core; ss_cold / ff_hot at 3.0 V unless given):
+  1. MN6 32 to 40 um, for equal current densities in MN6 and MN3: D1 - D2 2 to 18 mV,
+     18.1 / 13.6 ppm/C (7.0 at tt).
+  2. The tail (6 to 8 units), MN6 (32 to 64 um), the source (19 or 20 units) and MR1 (16
+     to 28 um) in 19 variants: the offset's drift tilts VBG the same way at every corner,
+     so ss_cold and ff_hot trade against each other (6 units with 64 um: 14.9 / 18.6;
+     6 with 40 um: 18.1 / 13.6). A wider MN6 lowers D1 towards the clamp: 2 uA moved VBG
+     by 1.15 mV at 56 um and 1.41 mV at 64 um at ss_cold. The best balance is the 8-unit
+     tail with MN6 at 38 um, where D1 - D2 is -17 to -30 mV and flat over temperature:
+     16.48 and 16.57 ppm/C at ss_cold, 16.64 and 16.44 at ff_hot, 9.3 at tt (3.0 and
+     3.6 V), against 16.0 and 15.7 before. 19 units balance a little better but leave
+     0.83 to 1.04 mV under the load at ss_cold.
+  3. R3 re-solved in the core for the new offset: 154 units tilt the wrong way (20.2 /
+     11.8 with attempt 1), 150 would balance near 15.9 / 15.5 but the layout script's
+     column plan then joins R2's bottom to VB and LVS fails, and it refuses 148, 151 and
+     156 units.
+- Kept: attempt 2's 8-unit tail and 38 um MN6. The worst TC is 0.14 ppm/C over the
+  repair's 16.5 ppm/C aim at ff_hot, 3.0 V in these runs; the specification's 75 and its
+  stretch of 35 stand far off. R3 at 150 units needs the column plan to handle a resistor with no part column.
+
+## Start-up slowed by the source's gate filter
+
+- Seen: after the release of PD at ss, -40 C, 3.6 V, VBG settled in 28 us instead of 7 us.
+- Cause: MPO's gate follows PB only through RF and CG (about 5 us), so VBG climbs on the
+  injector alone until the source has followed, and the injector's release comes later.
+- Fix: none needed for the specification's 50 us; the benches print the figure at every
+  corner and make crossings at the crossings. A bypass of RF during the kick would tie the
+  larger source to the kicked PB (1.359 V peak in attempt 2 above) and leave its gate at
+  the kicked level when it opens; a helper into VBG adds a state to prove. Neither is
+  used.
