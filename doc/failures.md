@@ -11,7 +11,8 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   which the kick into PB alone does not leave.
 - Fix: a second kick device (MKC in bgr_bias) pulls PC while the start-up's KICK is high.
   The planted fault no_pc_kick removes it. pd_release then ends with VBG parked near
-  0.55 V at tt, so the row pd_final_vbg fails and startup_pd gives no value.
+  0.55 V at tt (near 0.02 V at every corner since the tail's gate sits behind the source's
+  filter), so the row pd_final_vbg fails and startup_pd gives no value.
 
 ## DC sweep of forced VBG did not converge upwards at ff_hot
 
