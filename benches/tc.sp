@@ -16,18 +16,32 @@ rddd vddd_s vddd 1
 foreach temperature -40 -25 -10 5 20 27 35 50 65 80 95 105
   option temp=$temperature
   tran 0.2u 150u
-  * if the solver stalls all the same: once more with a shorter step, then once more
-  * without the operating point at zero (every source starts at zero)
+  * if the solver stalls all the same: again with steps of at most 50 ns, then 20 ns, then
+  * with reltol 1e-3, then without the operating point at zero (every source starts at
+  * zero). With the source's gate filter an HBT of the drawn core stalled at 27 C, ss_cold
+  * in the first two and the last, and ran with 20 ns steps or reltol 1e-3.
   let stop = time[length(time) - 1]
   if stop < 149.9u
     destroy all
     tran 0.2u 150u 0 0.05u
     let stop = time[length(time) - 1]
-    if stop < 149.9u
-      destroy all
-      tran 0.2u 150u 0 0.05u uic
-      let stop = time[length(time) - 1]
-    end
+  end
+  if stop < 149.9u
+    destroy all
+    tran 0.2u 150u 0 0.02u
+    let stop = time[length(time) - 1]
+  end
+  if stop < 149.9u
+    destroy all
+    option reltol=1e-3
+    tran 0.2u 150u
+    option reltol=1e-4
+    let stop = time[length(time) - 1]
+  end
+  if stop < 149.9u
+    destroy all
+    tran 0.2u 150u 0 0.05u uic
+    let stop = time[length(time) - 1]
   end
   * a record that still stops short gives no figures, so the point fails in tc_bench.tcl
   if stop < 149.9u

@@ -24,7 +24,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l12 lab=GF}
 C {lab_pin.sym} 20 -230 0 1 {name=l13 lab=VDDA}
 C {lab_pin.sym} 20 -170 0 1 {name=l14 lab=TA}
 C {lab_pin.sym} 20 -200 0 1 {name=l15 lab=VDDA}
-T {tail: 8 units, 8 uA; D2 rises with it, towards D1 at the larger source; gate on GF, since a tail that follows PB rings D1 with the ripple above the mirror's pole} 60 -210 0 0 0.2 0.2 {}
+T {tail: 8 units, so D2 rises towards D1; gate on GF, as a tail on PB rings D1 with ripple above the mirror's pole} 60 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPT1C l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l16 lab=PC}
 C {lab_pin.sym} 20 -30 0 1 {name=l17 lab=TA}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 780 300 0 0 {name=l28 lab=D1}
 C {lab_pin.sym} 820 270 0 1 {name=l29 lab=VBG}
 C {lab_pin.sym} 820 330 0 1 {name=l30 lab=VSSA}
 C {lab_pin.sym} 820 300 0 1 {name=l31 lab=VSSA}
-T {second stage: 6 to 13 uA; at 38 um D1 sits 17 to 30 mV below D2 and moves by under 1.5 mV over temperature, so the offset that D1 - D2 sets through the drain conductance of the pair and the mirror hardly drifts} 860 290 0 0 0.2 0.2 {}
+T {second stage, 6 to 13 uA: at 38 um D1 - D2 is -17 to -30 mV and flat over temperature, so the offset it sets hardly drifts} 860 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MPO l=4u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 0 {name=l32 lab=GF}
 C {lab_pin.sym} 820 -230 0 1 {name=l33 lab=VDDA}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 780 900 0 0 {name=l230 lab=GR}
 C {lab_pin.sym} 820 870 0 1 {name=l231 lab=CL}
 C {lab_pin.sym} 820 930 0 1 {name=l232 lab=D1}
 C {lab_pin.sym} 820 900 0 1 {name=l233 lab=VSSA}
-T {clamp: sources into D1 only when D1 falls to GM; 40 um keeps D1 within 20 mV of GM against the whole tail; drain on a port of its own, joined to VDDA in the top through a current probe}  860 890 0 0 0.2 0.2 {}
+T {clamp: sources into D1 only when D1 falls to GM; 40 um keeps D1 within 20 mV of GM against the whole tail; drain on port CL for a current probe} 860 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MNPDG l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l240 lab=PDH}
 C {lab_pin.sym} 1220 870 0 1 {name=l241 lab=GR}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1220 930 0 1 {name=l242 lab=VSSA}
 C {lab_pin.sym} 1220 900 0 1 {name=l243 lab=VSSA}
 T {power-down: clamp off} 1260 890 0 0 0.2 0.2 {}
 T {SOURCE GATE FILTER} -600 1400 0 0 0.5 0.5 {}
-T {the gates of MPO and MPT1 follow PB below the corner and VDDA above it, so the source's and the tail's Vsg hold where the bias loop no longer tracks VDDA} -600 1440 0 0 0.25 0.25 {}
+T {MPO's and MPT1's gates follow PB below the corner and VDDA above it, where the bias loop no longer tracks VDDA} -600 1440 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RF w=0.5e-6 l=5800e-6 model=rppd body=VDDA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1570 0 0 {name=l300 lab=PB}
 C {lab_pin.sym} 0 1630 0 0 {name=l301 lab=GF}
@@ -132,4 +132,4 @@ C {lab_pin.sym} 1180 1600 0 0 {name=l310 lab=PDL}
 C {lab_pin.sym} 1220 1570 0 1 {name=l311 lab=VDDA}
 C {lab_pin.sym} 1220 1630 0 1 {name=l312 lab=GF}
 C {lab_pin.sym} 1220 1600 0 1 {name=l313 lab=VDDA}
-T {power-down: source gate to VDDA at once, not after RF CG} 1260 1590 0 0 0.2 0.2 {}
+T {power-down: GF to VDDA at once, not through RF} 1260 1590 0 0 0.2 0.2 {}

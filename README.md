@@ -142,8 +142,9 @@ make model    # the views, then the model bench at tt
 `make` netlists the leaf cells with xschem, compiles the test logic for Icarus, draws the
 core with KLayout's Python, extracts it through `signoff extract` and drops its shorted
 dummies, then runs the top bench at tt. It prints VBG, the VDDA current, the amplifier's
-input offset (VA - VB) and the pair's dVbe, the rows that bench meets (vbg_typ, vbg,
-idda), and a last line that says a single bench at one corner is not a sign-off.
+input offset (VA - VB) and the pair's dVbe, the rows that bench judges (vbg_typ, vbg,
+idda), and a last line "Not a sign-off." that names the blocks still simulated from their
+schematics and the run folder, build/signoff/fieref.sim.top.
 
 `make model` builds the same views and runs the model bench at tt: block simulations of
 one HBT cluster, the 1:8 pair, one rppd unit, the amplifier, the supply path and the test
