@@ -24,10 +24,12 @@ vpin pad pin 0
 cpad pad 0 30p
 rpad pad 0 100k
 
-* pad forced from VSSA to VDDA through 10 Ohm, in steps of 0.6 V held 25 us each.
+* pad forced from VSSA to VDDA through 10 Ohm, in steps of 0.6 V held 25 us each, from
+* 150 us: the source gate filter settles VBG's last millivolt in about 100 us at ss_cold,
+* and the first window (140 to 150 us) is the settled reference.
 * Currents are read at the end of each step, so the pin capacitance (the Miller
 * capacitor of the buffer) adds no displacement current.
-.param t1=60u step=25u rise=2u
+.param t1=150u step=25u rise=2u
 vforce force 0 pwl(0 0 {t1} 0 {t1+rise} 0.6 {t1+step} 0.6 {t1+step+rise} 1.2
 + {t1+2*step} 1.2 {t1+2*step+rise} 1.8 {t1+3*step} 1.8 {t1+3*step+rise} 2.4
 + {t1+4*step} 2.4 {t1+4*step+rise} 3.0 {t1+5*step} 3.0 {t1+5*step+rise} {vdd})
@@ -41,28 +43,28 @@ xlone xdut.muxo lone_out xdut.pbt xdut.tenh xdut.tenl vdda_lone 0 tbuf
 
 .save v(vbg) i(vpin) i(vlone)
 .control
-tran 50n 210u
-meas tran m_vbg0 avg v(vbg) from=50u to=60u
-meas tran m_vbg1 avg v(vbg) from=75u to=85u
-meas tran m_vbg2 avg v(vbg) from=100u to=110u
-meas tran m_vbg3 avg v(vbg) from=125u to=135u
-meas tran m_vbg4 avg v(vbg) from=150u to=160u
-meas tran m_vbg5 avg v(vbg) from=175u to=185u
-meas tran m_vbg6 avg v(vbg) from=200u to=210u
-meas tran m_pin0 avg i(vpin) from=50u to=60u
-meas tran m_pin1 avg i(vpin) from=75u to=85u
-meas tran m_pin2 avg i(vpin) from=100u to=110u
-meas tran m_pin3 avg i(vpin) from=125u to=135u
-meas tran m_pin4 avg i(vpin) from=150u to=160u
-meas tran m_pin5 avg i(vpin) from=175u to=185u
-meas tran m_pin6 avg i(vpin) from=200u to=210u
-meas tran m_lone0 avg i(vlone) from=50u to=60u
-meas tran m_lone1 avg i(vlone) from=75u to=85u
-meas tran m_lone2 avg i(vlone) from=100u to=110u
-meas tran m_lone3 avg i(vlone) from=125u to=135u
-meas tran m_lone4 avg i(vlone) from=150u to=160u
-meas tran m_lone5 avg i(vlone) from=175u to=185u
-meas tran m_lone6 avg i(vlone) from=200u to=210u
+tran 50n 300u
+meas tran m_vbg0 avg v(vbg) from=140u to=150u
+meas tran m_vbg1 avg v(vbg) from=165u to=175u
+meas tran m_vbg2 avg v(vbg) from=190u to=200u
+meas tran m_vbg3 avg v(vbg) from=215u to=225u
+meas tran m_vbg4 avg v(vbg) from=240u to=250u
+meas tran m_vbg5 avg v(vbg) from=265u to=275u
+meas tran m_vbg6 avg v(vbg) from=290u to=300u
+meas tran m_pin0 avg i(vpin) from=140u to=150u
+meas tran m_pin1 avg i(vpin) from=165u to=175u
+meas tran m_pin2 avg i(vpin) from=190u to=200u
+meas tran m_pin3 avg i(vpin) from=215u to=225u
+meas tran m_pin4 avg i(vpin) from=240u to=250u
+meas tran m_pin5 avg i(vpin) from=265u to=275u
+meas tran m_pin6 avg i(vpin) from=290u to=300u
+meas tran m_lone0 avg i(vlone) from=140u to=150u
+meas tran m_lone1 avg i(vlone) from=165u to=175u
+meas tran m_lone2 avg i(vlone) from=190u to=200u
+meas tran m_lone3 avg i(vlone) from=215u to=225u
+meas tran m_lone4 avg i(vlone) from=240u to=250u
+meas tran m_lone5 avg i(vlone) from=265u to=275u
+meas tran m_lone6 avg i(vlone) from=290u to=300u
 let shift_a = max(abs(m_vbg1 - m_vbg0), abs(m_vbg2 - m_vbg0))
 let shift_b = max(abs(m_vbg3 - m_vbg0), abs(m_vbg4 - m_vbg0))
 let shift_c = max(abs(m_vbg5 - m_vbg0), abs(m_vbg6 - m_vbg0))

@@ -33,6 +33,10 @@ let fine_hi = equilibrium_v + 6m
 let fine_lo = equilibrium_v - 6m
 set fine_hi = "$&fine_hi"
 set fine_lo = "$&fine_lo"
+* every later sweep starts from the node sets again (reset): started where the last sweep
+* ended, at 0 V with the kick on, Newton took a second, false solution of the extracted
+* core at ss_cold (VB 6 mV off at the same forced VBG, its crossing 60 mV low)
+reset
 dc vforce $fine_hi $fine_lo -20u
 let drive_fine = 1e6*i(vforce)
 meas dc vbg_op_v when drive_fine=0 rise=1
@@ -56,6 +60,7 @@ print crossings drive_min_ua
 * without injection: the highest VBG below the operating point that holds itself
 set release = "$&release_v"
 set equilibrium = "$&equilibrium_v"
+reset
 alter rinj 1e12
 dc vforce 1.3 0 -0.005
 let drive_off = 1e6*i(vforce)

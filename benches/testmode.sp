@@ -2,8 +2,10 @@
 .include spice/fieref.spice
 
 * FRAME TIMES
-* TCK at 10 MHz; TDI changes on falling TCK, sampled on rising TCK
-.param trst=60u fvbg=80u foff1=121u fvbe=125u foff2=166u
+* TCK at 10 MHz; TDI changes on falling TCK, sampled on rising TCK. The key comes 140 us
+* after the VDDA ramp: the source gate filter settles VBG's last millivolt in about 100 us
+* at ss_cold, and the test-off reference (160 to 170 us) must be a settled VBG.
+.param trst=150u fvbg=170u foff1=211u fvbe=215u foff2=256u
 .param edge=2n
 
 * SUPPLIES
@@ -49,19 +51,19 @@ rpad test_out 0 100k
 
 .save v(vbg) v(test_out) v(xdut.va) v(xdut.tenh) v(xdut.sela) v(xdut.selb) v(tck)
 .control
-tran 10n 190u
+tran 10n 280u
 let tdiff = v(test_out) - v(vbg)
 let tdiffa = v(test_out) - v(xdut.va)
-meas tran m_vbg_off avg v(vbg) from=70u to=80u
-meas tran m_vbg_sel1 avg v(vbg) from=110u to=120u
-meas tran m_diff_sel1 avg tdiff from=110u to=120u
-meas tran m_vbg_sel2 avg v(vbg) from=155u to=165u
-meas tran m_diff_sel2 avg tdiffa from=155u to=165u
-meas tran m_vbg_after avg v(vbg) from=180u to=190u
-meas tran m_ten_sel1 min v(xdut.tenh) from=110u to=120u
-meas tran m_sela_sel1 min v(xdut.sela) from=110u to=120u
-meas tran m_selb_sel2 min v(xdut.selb) from=155u to=165u
-meas tran m_ten_off max v(xdut.tenh) from=180u to=190u
+meas tran m_vbg_off avg v(vbg) from=160u to=170u
+meas tran m_vbg_sel1 avg v(vbg) from=200u to=210u
+meas tran m_diff_sel1 avg tdiff from=200u to=210u
+meas tran m_vbg_sel2 avg v(vbg) from=245u to=255u
+meas tran m_diff_sel2 avg tdiffa from=245u to=255u
+meas tran m_vbg_after avg v(vbg) from=270u to=280u
+meas tran m_ten_sel1 min v(xdut.tenh) from=200u to=210u
+meas tran m_sela_sel1 min v(xdut.sela) from=200u to=210u
+meas tran m_selb_sel2 min v(xdut.selb) from=245u to=255u
+meas tran m_ten_off max v(xdut.tenh) from=270u to=280u
 let err_vbg_mv = 1000 * abs(m_diff_sel1)
 let err_vbe_mv = 1000 * abs(m_diff_sel2)
 let vbg_shift_mv = 1000 * max(max(abs(m_vbg_sel1 - m_vbg_off), abs(m_vbg_sel2 - m_vbg_off)), abs(m_vbg_after - m_vbg_off))

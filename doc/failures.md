@@ -494,7 +494,8 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
      156 units.
 - Kept: attempt 2's 8-unit tail and 38 um MN6. The worst TC is 0.14 ppm/C over the
   repair's 16.5 ppm/C aim at ff_hot, 3.0 V in these runs; the specification's 75 and its
-  stretch of 35 stand far off. R3 at 150 units needs the column plan to handle a resistor with no part column.
+  stretch of 35 stand far off. R3 at 150 units needs the column plan to handle a
+  resistor with no part column.
 
 ## Start-up slowed by the source's gate filter
 
@@ -506,3 +507,32 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   larger source to the kicked PB (1.359 V peak in attempt 2 above) and leave its gate at
   the kicked level when it opens; a helper into VBG adds a state to prove. Neither is
   used.
+
+## Settled-VBG references taken before VBG had settled
+
+- Seen: in the first CI run with the source's gate filter, test_isolation read 1.567 mV at
+  ss_cold against its 1 mV row (0 before), and test_vbg_shift 0.26 mV (0.001 before),
+  though neither bench changes anything near VBG in those windows.
+- Cause: both took their test-off reference 40 to 60 us after the 10 us VDDA ramp. The
+  gates of MPO and MPT1 (GF) end the ramp about 0.55 V above PB, since CG holds them to
+  VDDA, and follow PB through RF with a time constant of about 11 us (CG and the two
+  gates); at tt VBG stood about 0.3 mV off per mV that GF was off (isolation record). At
+  ss_cold VBG stood 1.6 mV above its final value at 55 us and within 0.1 mV of it from
+  about 90 us (isolation bench). The start-up rows (1 % within 50 us) are not touched.
+- Fix: the isolation bench forces the pad from 150 us and takes its reference at 140 to
+  150 us; the test-mode bench sends the key at 170 us, its reference at 160 to 170 us.
+
+## False solution of the forced-VBG sweep after an earlier sweep
+
+- Seen: release_above_false read -0.30 V at ss_cold: the sweep without injection found a
+  state that holds itself at 1.17 V, 51 mV under the operating point.
+- Cause: ngspice starts a sweep from the last solution of the one before, which ended at
+  0 V with the kick on. From there Newton settled on a second, false solution of the
+  extracted core: VB and Q2's node 6 mV higher at the same forced VBG, where the resistors
+  and the diode-connected HBTs allow one solution only. The same sweep with the injector
+  on, run again in the same way, crossed at 1.162 V instead of 1.221 V; after `reset` it
+  crossed at 1.221 V again, in agreement with the settled transient.
+- Fix: benches/startup_dc.sp resets the circuit before the fine sweep and before the sweep
+  without injection, so each starts from the node sets of the settled circuit. Without
+  injection the drive then stays positive from 0 V up to the operating point at ss_cold:
+  with the kick on PB the source alone lifts VBG, and no false state is left.
