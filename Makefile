@@ -27,24 +27,28 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 # KLayout's Python (PYTHON_EXE) draws bgr_core from the kit's PCells and the count list.
 gds: build/gds/bgr_core.gds
 
-build/gds/bgr_core.gds: layout/bgr_core.py cells/bgr_core.counts
+build/gds/bgr_core.gds: cells/bgr_core.counts
+
+# Every drawn block: layout/BLOCK.py writes build/gds/BLOCK.gds and its report, which ends
+# with the dummies it drew (dummy_MODEL = N).
+build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/bgr_core.py >build/gds/bgr_core.log
-	@cat build/gds/bgr_core.log
+	$(PYTHON_EXE) layout/$*.py >build/gds/$*.log
+	@cat build/gds/$*.log
 
 # The core's extraction for simulation: Magic's netlist through signoff, less the dummies
 # whose every terminal sits on one net (the layout's report gives how many it drew).
 pex: build/pex/bgr_core.spice
 
-build/pex/bgr_core.spice: build/gds/bgr_core.gds build/netlist/bgr_core.spice scripts/dummies.tcl
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice scripts/dummies.tcl
 	@mkdir -p build/pex
-	signoff extract signoff/bgr_core.toml bgr_core
-	tclsh scripts/dummies.tcl build/extracted/bgr_core.spice $@ build/gds/bgr_core.log
+	signoff extract signoff/$*.toml $*
+	tclsh scripts/dummies.tcl build/extracted/$*.spice $@ build/gds/$*.log
 
 layout-plot: doc/plots/bgr_core_layout.png
 
-doc/plots/bgr_core_layout.png: build/gds/bgr_core.gds
-	$(PYTHON_EXE) layout/bgr_core.py --plot $@
+doc/plots/%_layout.png: build/gds/%.gds
+	$(PYTHON_EXE) layout/$*.py --plot $@
 
 # TYPICAL TOP BENCH
 # The top bench simulates the drawn core from its extraction, so it needs the GDS and pex.
