@@ -423,8 +423,8 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   settling block failed at ss_cold and the psrr bench at ff_hot, and the TC at ss_cold rose
   to 20.3 ppm/C, so it did not land.
 - Fix: the 20-unit source with its gate GF behind RF (3 MOhm of rppd, 0.5 um wide, over an
-  n-well on VDDA) and CG (1.5 pF MIM to VDDA), a corner near 30 kHz, with no helper and no
-  bypass. RF draws at most 0.3 uA from PB while the kick pulls it, under a third of the
+  n-well on VDDA) and CG (1.5 pF MIM to VDDA), a corner near 15 kHz with the gates' own
+  capacitance, with no helper and no bypass. RF draws at most 0.3 uA from PB while the kick pulls it, under a third of the
   kick, so the slow ramp no longer stalls, and the kick reaches the source only through
   the filter. The start-up is slower for it (below). The benches converge at every corner
   from settled node sets (next note), the TC is restored by the tail and MN6 (note after
