@@ -1,6 +1,11 @@
 * fieref top: settled VBG and VDDA current, test mode off
 .include spice/fieref.spice
-.include benches/inc/supplies.inc
+* VDDA ramps in 50 us, as in the settling decks, VDDD present: with a 10 us ramp an HBT of
+* the core stalled the transient near 5 us in 6 of 200 mismatch samples (make mismatch)
+vdda vdda_s 0 pwl(0 0 2u 0 52u {vdd})
+rdda vdda_s vdda 0.5
+vddd vddd_s 0 pwl(0 0 1u {vddd})
+rddd vddd_s vddd 1
 .include benches/inc/mission_pins.inc
 .include benches/inc/dut.inc
 

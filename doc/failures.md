@@ -536,3 +536,20 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   without injection, so each starts from the node sets of the settled circuit. Without
   injection the drive then stays positive from 0 V up to the operating point at ss_cold:
   with the kick on PB the source alone lifts VBG, and no false state is left.
+
+## Operating point of buf_loop lost at the hot crossings
+
+- Seen: `make crossings` on the circuit of commit bb2066e: buf_loop at ff_hot_lo and
+  ff_wcs_hot stopped with VBG at 0.58 V in its AC operating point, against 1.213 V in the
+  settled transient of the same wiring; every other bench ran.
+- Cause: Newton from the settled node sets failed there, gmin and source stepping failed,
+  and ngspice's last resort, a transient of 10 us from zero with the sources at full
+  value, ended before the start-up had finished: with the source's gate filter VBG needs
+  21 to 26 us to settle.
+- Fix: every AC and noise deck (psrr, noise, loop, buf_loop and the model's supply
+  rejection block) sets `optran 1 0 0 50n 200u 50u`: Newton from the node sets first, no
+  gmin or source stepping, then a 200 us transient with every source ramped in 50 us, as
+  the settling decks run. buf_loop then found 1.2133 V at ff_hot_lo (1.5 nV from the
+  settled point) and met its phase margin at both crossings. The same run printed
+  test_out_peak_mv under 1 mV and crossing_err_mv under 1 uV at some crossings, which
+  signoff takes for a unit slip; both benches now declare them as printed.
