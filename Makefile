@@ -8,6 +8,10 @@ PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bgr_core bgr_amp bgr_bias bgr_start ls_up tmux tbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+# the blocks drawn so far, each by layout/BLOCK.py
+DRAWN := bgr_core bgr_amp bgr_bias bgr_start
+GDS := $(DRAWN:%=build/gds/%.gds)
+PEX := $(DRAWN:%=build/pex/%.spice)
 
 .PHONY: all netlists logic gds pex layout-plot top model test rules unit signoff plots datasheet mismatch straps crossings flow clean
 
@@ -23,9 +27,10 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  -o $(CURDIR)/build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; exit 1; }
 
-# DRAWN CORE
-# KLayout's Python (PYTHON_EXE) draws bgr_core from the kit's PCells and the count list.
-gds: build/gds/bgr_core.gds
+# DRAWN BLOCKS
+# KLayout's Python (PYTHON_EXE) draws each block from the kit's PCells; bgr_core also reads
+# the count list.
+gds: $(GDS)
 
 build/gds/bgr_core.gds: cells/bgr_core.counts
 
@@ -36,22 +41,22 @@ build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) layout/$*.py >build/gds/$*.log
 	@cat build/gds/$*.log
 
-# The core's extraction for simulation: Magic's netlist through signoff, less the dummies
+# Each block's extraction for simulation: Magic's netlist through signoff, less the dummies
 # whose every terminal sits on one net (the layout's report gives how many it drew).
-pex: build/pex/bgr_core.spice
+pex: $(PEX)
 
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice scripts/dummies.tcl
 	@mkdir -p build/pex
 	signoff extract signoff/$*.toml $*
 	tclsh scripts/dummies.tcl build/extracted/$*.spice $@ build/gds/$*.log
 
-layout-plot: doc/plots/bgr_core_layout.png
+layout-plot: $(DRAWN:%=doc/plots/%_layout.png)
 
 doc/plots/%_layout.png: build/gds/%.gds
 	$(PYTHON_EXE) layout/$*.py --plot $@
 
 # TYPICAL TOP BENCH
-# The top bench simulates the drawn core from its extraction, so it needs the GDS and pex.
+# The top bench simulates the drawn blocks from their extractions, so it needs the GDS and pex.
 top: netlists logic pex
 	signoff sim signoff/fieref.toml top --corner tt --samples 0
 
@@ -60,7 +65,7 @@ model: netlists logic pex
 	signoff sim signoff/fieref.toml model --corner tt --out build/sim-model-tt
 
 # CHECKS
-# The measurement and logic tests first, then the own rule check of the drawn core, then
+# The measurement and logic tests first, then the own rule check of the drawn blocks, then
 # signoff whole on every configuration.
 test: netlists logic gds pex unit rules signoff
 
@@ -77,16 +82,27 @@ unit:
 	tclsh tests/flow_test.tcl
 	tclsh scripts/logic_bench.tcl
 
-# LU.b and the wide-line spacing of the drawn core, besides the kit's DRC deck
-rules: build/gds/bgr_core.gds
-	tclsh scripts/rules.tcl -out build/rules build/gds/bgr_core.gds bgr_core
+# LU.b and the wide-line spacing of every drawn block, besides the kit's DRC deck
+rules: $(GDS)
+	@for block in $(DRAWN); do \
+	  tclsh scripts/rules.tcl -out build/rules/$$block build/gds/$$block.gds $$block || exit 1; \
+	done
 
+# The block configurations run beside the whole macro's, each into its own log, printed
+# when all have ended; any verdict other than PASS or OPEN fails the target.
+BLOCK_CONFIGS := $(filter-out %.limits.toml signoff/fieref.toml,$(wildcard signoff/*.toml))
 signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/fieref.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # MISMATCH, OUTSIDE CI
 # 200 fixed-seed samples of the top bench at tt on the schematic, split by group.

@@ -14,10 +14,10 @@
 
 .control
 * if Newton from the settled node sets fails, the operating point comes from a transient
-* that ramps every source in 50 us and runs 200 us, as the settling deck does; gmin and
-* source stepping are skipped, since at ff_hot_lo they and the default 10 us transient
-* found VBG at 0.58 V
-optran 1 0 0 50n 200u 50u
+* that ramps every source in 50 us and runs 200 us in steps of 20 ns, as the settling deck
+* does; gmin and source stepping are skipped, since at ff_hot_lo they and the default 10 us
+* transient found VBG at 0.58 V (with 50 ns steps an HBT stalled it at ff_hot)
+optran 1 0 0 20n 200u 50u
 * a summary at every point gives each device's share, for the largest contributors
 noise v(vbg) vdda dec 20 10 10meg 1
 setplot noise1

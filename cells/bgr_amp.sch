@@ -123,10 +123,10 @@ C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RF w=0.5e-6 l=5800e-6 model=rppd body=VD
 C {lab_pin.sym} 0 1570 0 0 {name=l300 lab=PB}
 C {lab_pin.sym} 0 1630 0 0 {name=l301 lab=GF}
 T {3 MOhm: draws at most 0.3 uA from PB while the kick pulls it; over an n-well on VDDA, so its body capacitance adds to CG} 20 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CG model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CG model=cap_cmim w=32e-6 l=48e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 0 {name=l302 lab=GF}
 C {lab_pin.sym} 800 1630 0 0 {name=l303 lab=VDDA}
-T {1.5 pF, bottom plate on VDDA: corner near 30 kHz with RF} 820 1590 0 0 0.2 0.2 {}
+T {2.3 pF, bottom plate on VDDA: with RF and the gates a corner near 10 kHz; 2.3 rather than 1.5 pF so that the drawn GF's 7 fF to the substrate weighs less} 820 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1600 0 0 {name=MPDG l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1600 0 0 {name=l310 lab=PDL}
 C {lab_pin.sym} 1220 1570 0 1 {name=l311 lab=VDDA}

@@ -25,6 +25,7 @@ FINGER_GAP = 1.2    # between the mirror's fingers
 # which the kit's model reads as 5800.04 um, the schematic's 5800 um
 RF_W, RF_SEGMENT, RF_BENDS, RF_SPACE = 0.5, 140.755, 40, 0.18
 CF_SIDE, CC_SIDE, CG_SIDE = 57.7, 51.6, 32.0
+CG_LENGTH = 48.0   # CG's height: 2.3 pF, so GF's parasitics weigh less against it
 PLATE = 0.6         # the cmim PCell's Metal5 beyond its MIM
 
 
@@ -234,7 +235,7 @@ def main():
     cuts("V3", mpdg[0] - 0.15, gf[0], mpdg[2] + 0.15, gf[1])
 
     # CG: bottom plate (VDDA) down to a stack on the n-well tie, top plate (GF) to the line
-    k.pcell("cmim", PLATE, cg_y + PLATE, w=um(CG_SIDE), l=um(CG_SIDE))
+    k.pcell("cmim", PLATE, cg_y + PLATE, w=um(CG_SIDE), l=um(CG_LENGTH))
     stack("M1", "M5", 10.0, ntap[0] + 0.2, 14.0, ntap[1] - 0.2)
     box("M5", 10.0, ntap[0] + 0.2, 14.0, cg_y + 0.5)
     island = (24.0, 28.0)
@@ -267,7 +268,7 @@ def main():
     # sees the well (VDDA) and not the substrate: in the first drawing GF's gate bar lay
     # 0.35 um inside the well's edge and CG partly outside it, and GF's 12.7 fF to the
     # substrate cost 1.8 dB of the 10 kHz PSRR and 8.5 dB of its minimum (tt)
-    well_top = max(rf_box[3], cg_y + CG_SIDE + 2 * PLATE) + 5.0
+    well_top = max(rf_box[3], cg_y + CG_LENGTH + 2 * PLATE) + 5.0
     box("NWell", -5.0, ring_top + 1.3, d["MPCR"]["x"][1] + 1.0, well_top)
 
     # PB: RF's end down and across to a riser down to MPCR's gate bar

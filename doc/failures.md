@@ -424,9 +424,9 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   to 20.3 ppm/C, so it did not land.
 - Fix: the 20-unit source with its gate GF behind RF (3 MOhm of rppd, 0.5 um wide, over an
   n-well on VDDA) and CG (1.5 pF MIM to VDDA), a corner near 15 kHz with the gates' own
-  capacitance, with no helper and no bypass. RF draws at most 0.3 uA from PB while the kick pulls it, under a third of the
-  kick, so the slow ramp no longer stalls, and the kick reaches the source only through
-  the filter. The start-up is slower for it (below). The benches converge at every corner
+  capacitance, with no helper and no bypass. RF draws at most 0.3 uA from PB while the
+  kick pulls it, under a third of the kick, so the slow ramp no longer stalls, and the
+  kick reaches the source only through the filter. The start-up is slower for it (below). The benches converge at every corner
   from settled node sets (next note), the TC is restored by the tail and MN6 (note after
   it), and both rows are met on the extracted core (figures in README).
 - Once the tail had 8 units, the trough at ff_hot fell to 40.1 dB at 500 kHz with only the
@@ -547,9 +547,60 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   value, ended before the start-up had finished: with the source's gate filter VBG needs
   21 to 26 us to settle.
 - Fix: every AC and noise deck (psrr, noise, loop, buf_loop and the model's supply
-  rejection block) sets `optran 1 0 0 50n 200u 50u`: Newton from the node sets first, no
-  gmin or source stepping, then a 200 us transient with every source ramped in 50 us, as
-  the settling decks run. buf_loop then found 1.2133 V at ff_hot_lo (1.5 nV from the
+  rejection block) sets `optran 1 0 0 20n 200u 50u`: Newton from the node sets first, no
+  gmin or source stepping, then a 200 us transient in 20 ns steps with every source ramped
+  in 50 us, as the settling decks run. With 50 ns steps that transient stalled on an HBT
+  in psrr and noise at ff_hot in the CI run of commit e64fc3d (Newton had failed there
+  too); with 20 ns steps the same psrr deck found VBG at 1.21344 V, the settled point. buf_loop then found 1.2133 V at ff_hot_lo (1.5 nV from the
   settled point) and met its phase margin at both crossings. The same run printed
   test_out_peak_mv under 1 mV and crossing_err_mv under 1 uV at some crossings, which
   signoff takes for a unit slip; both benches now declare them as printed.
+
+## HBT stall in mismatch samples of the top bench
+
+- Seen: `make mismatch` with the repaired output stage: 6 of 200 samples stopped near 5.3 us
+  with "Timestep too small" on an HBT of Q1 or Q2, during the 10 us VDDA ramp of the top
+  bench; the 30 samples of CI had all run.
+- Cause: the same stall of the kit's HBT in the start-up that the tc bench met, here
+  only with some mismatch draws.
+- Fix: the top bench ramps VDDA in 50 us, as the settling decks do (tried on sample 59
+  against a 50 ns step limit, which also ran but took 2.3 times as long). Sample 1 gave
+  the same VBG, VDDA current, offset and dVbe to the printed digits with either ramp, and
+  all 200 samples then ran: 8.54 mV.
+
+## First drawings of bgr_amp, bgr_bias and bgr_start
+
+- Seen, bgr_start: the kit's DRC deck flagged NW.e1 (the n-well tie 0.32 um inside the
+  well's edge, 0.62 asked), LU.a (MPS's far end over 20 um from the tie) and, after the tie
+  ran along MPS, Cnt.j, Cnt.e, Cnt.b and M1.b where MPS's gate contact landed on it.
+  Fix: the tie's end in line with MPS's source, the tie along the whole of MPS in two
+  pieces with a gap for the gate contact, MPS's drain across the tie on Metal2.
+- Seen, bgr_amp: M1.b errors and an LVS mismatch at the mirror's end dummies, whose gate
+  strips stopped 0.11 um short of the gate bar, and TGO.e notches between the p-channel
+  devices. Fix: the gate bar extends over such strips; the thick-oxide box covers the
+  PCells' 0.62 um margin.
+- Seen, bgr_bias and bgr_amp configurations: the pd_release and psrr benches stopped at
+  once with "unknown subckt sg13g2_buf_1", since a bench that lists only the drawn block
+  gets no SPICE for the kit's buffers of the macro's top level. Fix: both configurations
+  include the kit's standard-cell SPICE.
+- Seen, bgr_amp: in the first drawing GF had 12.7 fF to the substrate (its gate bar
+  0.35 um inside the n-well's edge, CG partly outside the well), which cost 1.8 dB of the
+  10 kHz rejection and 8.5 dB of the band's minimum at tt. Fix: one n-well 5 um past CG
+  and RF and down to the tie ring; 6.5 fF remained.
+
+## Band rejection with the loop blocks drawn
+
+- Seen: with bgr_amp, bgr_bias and bgr_start drawn and extracted beside the core, the
+  lowest rejection from 10 Hz to 10 MHz read 39.75 dB at 251 kHz at ff_hot (project row
+  psrr_band, 40 dB; 47.3 dB with those blocks from their schematics).
+- Cause: GF's 6.5 fF to the substrate in bgr_amp's extraction. With that one capacitor
+  set to 1 aF in the extracted netlist the same bench read 44.5 dB. The net lies wholly
+  inside the n-well (a trace of its shapes in KLayout), so it is Magic's booking of the
+  MIM's top plate and the gate bars, not a piece of GF outside the well.
+- Attempts: CG's Metal5 bottom plate widened by 3 um beyond the MIM on two sides moved
+  the booking by nothing; CG 36 x 36 um moved RF against PB's route (LVS and V1.c1
+  failed) and was not pursued; CG 32 x 40 um (1.9 pF) gave 40.44 dB, 32 x 48 um (2.3 pF)
+  41.08 dB at ff_hot and 41.07 dB at tt.
+- Kept: CG 32 x 48 um, 2.3 pF, so that the parasitic weighs less against it. The filter's
+  corner moves from about 15 to about 11 kHz (est.) and its settling slows in proportion
+  (figures in README from the CI run it names).
