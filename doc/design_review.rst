@@ -25,9 +25,10 @@ column says otherwise.
        near VBG = 1.0 V, above a 0.8 V start-up release, so VBG could park there.
      - serious
      - bgr_bias is a cascoded beta-multiplier PTAT reference from VDDA, kicked by
-       bgr_start. The output source mirrors it at 17 units, 1.44 to 1.49 times the core
-       load over -40 to 105 C at tt. The release level sits between the highest state
-       that holds itself without injection and the operating point.
+       bgr_start. The output source mirrors it at 20 units, 1.62 to 1.75 times the core
+       load over -40 to 105 C at every corner and supply (CI run of commit bb2066e).
+       The release level sits between the highest state that holds itself without
+       injection and the operating point.
      - startup_dc (rows startup_states, startup_drive, release_above_false,
        release_below_final); ramp_slow and pd_release; tc prints src_load and i2_ua per
        temperature (row src_load).
@@ -173,8 +174,11 @@ column says otherwise.
        a port of its own for the output source's drain, and the top level joins it and the
        second stage to VBG through 0 V probes (vsource, vstage), which tc reads; the model
        bench and the noise bench find the core's devices by what they connect to.
-     - Every fieref.toml bench at every corner, on the extracted core; tests/model_test.tcl
-       (an extraction-like netlist with renumbered devices and split fingers).
+     - Every fieref.toml bench at every corner, on the extracted core and, since the CI run
+       of commit dbde3f2, on the extracted bgr_amp, bgr_bias and bgr_start as well (their
+       one named inner net, bgr_amp's GF, keeps its name in signoff's extraction);
+       tests/model_test.tcl (an extraction-like netlist with renumbered devices and split
+       fingers).
    * - 17
      - A 2 uA load at ss_cold leaves MN6 1.5 of its 3.5 uA, D1 falls towards the clamp's
        level and MCL sources into D1, so the clamp sets the droop (9.7 mV at 2 uA); a
@@ -198,11 +202,13 @@ column says otherwise.
        280 pF.
      - minor
      - MPO's own gate GF is split from PB by RF, 3 MOhm of rppd over an n-well on VDDA, and
-       held to VDDA by CG, 1.5 pF: the corner sits near 30 kHz, and the resistor's body
-       capacitance goes to VDDA, not VSSA. PB keeps its own speed for the clamp's bias and
-       the kick.
+       held to VDDA by CG, 2.3 pF since bgr_amp was drawn (1.5 pF before; with the gates'
+       own capacitance the corner sat near 15 kHz, a settling time constant of 11 us at
+       tt, and now near 11 kHz, est.), and the resistor's body capacitance goes to VDDA,
+       not VSSA. PB keeps its own speed for the clamp's bias and the kick.
      - psrr prints psrr_min_db and its frequency over 10 Hz to 10 MHz (row psrr_band), with
-       noise, loop and the peak rows.
+       noise, loop and the peak rows; 40.8 to 41.1 dB with the loop blocks drawn (CI run of
+       commit dbde3f2).
    * - 20
      - Strap arithmetic: a chain of n units has n - 1 joints and two ends, R2's wiring is
        nearly all ends, and Q1's and Q2's emitter lines sit in the dVbe loop.
@@ -231,7 +237,8 @@ column says otherwise.
        it (doc/failures.md), within the 50 us of the specification.
      - startup_dc on the extraction (rows startup_states, startup_drive,
        release_above_false, release_below_final); pd_release and ramp_fast with their peak
-       and settling rows in CI and at ss, -40 C, 3.6 V (make crossings).
+       and settling rows in CI (CI run of commit bb2066e) and at ss, -40 C, 3.6 V (make
+       crossings, doc/crossings.md).
    * - 23
      - The repair raised the TC at ss_cold from 16.0 to 20.3 ppm/C, with no cause known;
        matching MN6's density with the larger source lowers D1 towards the clamp.
@@ -243,17 +250,19 @@ column says otherwise.
        D1 - D2 flat over temperature; the clamp stays under 1 nA. The worst TC stays 0.14
        ppm/C over the repair's 16.5 ppm/C aim (three attempts in doc/failures.md).
      - tc at every corner and supply (rows tc, tc_stretch and src_load; the new figures per
-       temperature); load at ss_cold.
+       temperature); load at ss_cold; CI run of commit bb2066e.
    * - 24
      - A bench was taken as converged when VBG sat near 1.2 V, so an unsettled operating
        point at one corner could still give a figure.
      - serious
      - Each small-signal bench and the model's supply-rejection block compares its
        operating point (VBG, MPO's gate, PB, D1) with the end of its settled transient;
-       startup_dc starts from settled node sets and compares its crossing, found in 20 uV
-       steps, with the settled VBG.
+       startup_dc starts every sweep afresh from settled node sets (a sweep that started
+       where the one before ended found a false solution) and compares its crossing,
+       found in 20 uV steps, with the settled VBG.
      - Rows psrr_op, noise_op, loop_op, buf_loop_op, model_psrr_op and startup_crossing (at
-       most 0.1 mV) at every corner; the model bench also stops above 0.1 mV.
+       most 0.1 mV) at every corner; the model bench also stops above 0.1 mV; CI run of
+       commit bb2066e.
    * - M1
      - Noise at ff_hot read 536 nV/rtHz against 600, an 11 % margin.
      - minor

@@ -10,8 +10,8 @@ namespace eval sheet {
     variable corners {ss_cold tt ff_hot}
     variable missing {}
     # VBG sigma of make mismatch, 200 fixed seeds at tt, a run outside CI on the circuit of
-    # commit 3768edb (README, section Results)
-    variable sigma_200 8.498e-3
+    # commit e64fc3d, every block from its schematic (README, section Results in detail)
+    variable sigma_200 8.542e-3
 }
 
 # REPORTS
@@ -187,56 +187,56 @@ proc sheet::table {reports rows} {
 # ELECTRICAL CHARACTERISTICS
 
 set characteristics {
-    {"VBG, settled, test mode off" macro top.vbg_v "" 4 1 V "1.15 to 1.25 at tt, 1.10 to 1.30" "extracted core"}
-    {"VBG at 27 C, VDDA 3.0 V" macro tc.vbg_27_v vdd=3.0 4 1 V "" "extracted core"}
-    {"VBG at 27 C, VDDA 3.6 V" macro tc.vbg_27_v vdd=3.6 4 1 V "" "extracted core"}
-    {"VDDA current, test mode off" macro top.idda_ua "" 3 1 uA "50 at tt" "extracted core"}
-    {"TC, box, -40 to 105 C, VDDA 3.0 V" macro tc.tc_ppm vdd=3.0 3 1 ppm/C "75 (35 stretch)" "extracted core"}
-    {"TC, box, -40 to 105 C, VDDA 3.6 V" macro tc.tc_ppm vdd=3.6 3 1 ppm/C "75 (35 stretch)" "extracted core"}
+    {"VBG, settled, test mode off" macro top.vbg_v "" 4 1 V "1.15 to 1.25 at tt, 1.10 to 1.30" "extracted blocks"}
+    {"VBG at 27 C, VDDA 3.0 V" macro tc.vbg_27_v vdd=3.0 4 1 V "" "extracted blocks"}
+    {"VBG at 27 C, VDDA 3.6 V" macro tc.vbg_27_v vdd=3.6 4 1 V "" "extracted blocks"}
+    {"VDDA current, test mode off" macro top.idda_ua "" 3 1 uA "50 at tt" "extracted blocks"}
+    {"TC, box, -40 to 105 C, VDDA 3.0 V" macro tc.tc_ppm vdd=3.0 3 1 ppm/C "75 (35 stretch)" "extracted blocks"}
+    {"TC, box, -40 to 105 C, VDDA 3.6 V" macro tc.tc_ppm vdd=3.6 3 1 ppm/C "75 (35 stretch)" "extracted blocks"}
     {"TC, box, -40 to 105 C, VDDA 3.0 V" core tc.tc_ppm vdd=3.0 3 1 ppm/C "75 (35 stretch)" "extracted core, dummies kept"}
     {"TC, box, -40 to 105 C, VDDA 3.6 V" core tc.tc_ppm vdd=3.6 3 1 ppm/C "75 (35 stretch)" "extracted core, dummies kept"}
-    {"PSRR from VDDA, 10 kHz" macro psrr.psrr_10k_db "" 3 1 dB "at least 40" "extracted core"}
-    {"PSRR from VDDA, 1 MHz" macro psrr.psrr_1m_db "" 3 1 dB "at least 20 (stretch)" "extracted core"}
-    {"PSRR from VDDA, lowest from 10 Hz to 10 MHz" macro psrr.psrr_min_db "" 3 1 dB "40 (project row)" "extracted core"}
-    {"frequency of the lowest PSRR" macro psrr.psrr_min_hz "" 3 1e-3 kHz "" "extracted core"}
-    {"VBG shift, 2 uA sourced from VBG" macro load.load_src_mv "" 2 1 mV "1 (project row)" "extracted core"}
-    {"VBG shift, 1 uA sunk into VBG" macro load.load_sink_mv "" 2 1 mV "1 (project row)" "extracted core"}
-    {"output noise density, 10 kHz" macro noise.vn_10k_nv "" 3 1 nV/rtHz 600 "extracted core"}
-    {"output noise density, 1 kHz" macro noise.vn_1k_nv "" 3 1 nV/rtHz "" "extracted core"}
-    {"phase margin, bandgap loop" macro loop.pm_deg "" 3 1 deg "at least 45" "extracted core"}
-    {"phase margin, test buffer into 30 pF and 100 kOhm" macro buf_loop.pm_deg "" 3 1 deg "at least 45" "extracted core"}
-    {"TEST_OUT error, VBG selected" macro testmode.err_vbg_mv "" 2 1 mV 4 "extracted core"}
-    {"TEST_OUT error, Vbe1 selected" macro testmode.err_vbe_mv "" 2 1 mV 4 "extracted core"}
-    {"TEST_OUT settling to 0.5 mV after the VBG select" macro testmode.settle_vbg_us "" 3 1 us "" "extracted core"}
-    {"TEST_OUT settling to 0.5 mV after the Vbe1 select" macro testmode.settle_vbe_us "" 3 1 us "" "extracted core"}
-    {"TEST_OUT peak above its settled value after a select" macro testmode.test_out_peak_mv "" 2 1 mV "50 (project row)" "extracted core"}
-    {"VBG move between test off and each selection" macro testmode.vbg_shift_mv "" 2 1 mV 1 "extracted core"}
-    {"VBG excursion through test entry, change and exit" macro testmode.vbg_glitch_pct "" 2 1 % 1 "extracted core"}
-    {"VBG move, test off, TEST_OUT forced 0 to VDDA" macro isolation.vbg_shift_mv "" 2 1 mV 1 "extracted core"}
-    {"PTAT reading at 27 C, VDDA 3.0 V" macro tc.ptat_27_v vdd=3.0 4 1 V "" "extracted core"}
-    {"temperature error of the PTAT reading, VDDA 3.0 V" macro tc.ptat_error_c vdd=3.0 2 1 C "8 (project row)" "extracted core"}
-    {"temperature error of the PTAT reading, VDDA 3.6 V" macro tc.ptat_error_c vdd=3.6 2 1 C "8 (project row)" "extracted core"}
+    {"PSRR from VDDA, 10 kHz" macro psrr.psrr_10k_db "" 3 1 dB "at least 40" "extracted blocks"}
+    {"PSRR from VDDA, 1 MHz" macro psrr.psrr_1m_db "" 3 1 dB "at least 20 (stretch)" "extracted blocks"}
+    {"PSRR from VDDA, lowest from 10 Hz to 10 MHz" macro psrr.psrr_min_db "" 3 1 dB "40 (project row)" "extracted blocks"}
+    {"frequency of the lowest PSRR" macro psrr.psrr_min_hz "" 3 1e-3 kHz "" "extracted blocks"}
+    {"VBG shift, 2 uA sourced from VBG" macro load.load_src_mv "" 2 1 mV "1 (project row)" "extracted blocks"}
+    {"VBG shift, 1 uA sunk into VBG" macro load.load_sink_mv "" 2 1 mV "1 (project row)" "extracted blocks"}
+    {"output noise density, 10 kHz" macro noise.vn_10k_nv "" 3 1 nV/rtHz 600 "extracted blocks"}
+    {"output noise density, 1 kHz" macro noise.vn_1k_nv "" 3 1 nV/rtHz "" "extracted blocks"}
+    {"phase margin, bandgap loop" macro loop.pm_deg "" 3 1 deg "at least 45" "extracted blocks"}
+    {"phase margin, test buffer into 30 pF and 100 kOhm" macro buf_loop.pm_deg "" 3 1 deg "at least 45" "extracted blocks"}
+    {"TEST_OUT error, VBG selected" macro testmode.err_vbg_mv "" 2 1 mV 4 "extracted blocks"}
+    {"TEST_OUT error, Vbe1 selected" macro testmode.err_vbe_mv "" 2 1 mV 4 "extracted blocks"}
+    {"TEST_OUT settling to 0.5 mV after the VBG select" macro testmode.settle_vbg_us "" 3 1 us "" "extracted blocks"}
+    {"TEST_OUT settling to 0.5 mV after the Vbe1 select" macro testmode.settle_vbe_us "" 3 1 us "" "extracted blocks"}
+    {"TEST_OUT peak above its settled value after a select" macro testmode.test_out_peak_mv "" 2 1 mV "50 (project row)" "extracted blocks"}
+    {"VBG move between test off and each selection" macro testmode.vbg_shift_mv "" 2 1 mV 1 "extracted blocks"}
+    {"VBG excursion through test entry, change and exit" macro testmode.vbg_glitch_pct "" 2 1 % 1 "extracted blocks"}
+    {"VBG move, test off, TEST_OUT forced 0 to VDDA" macro isolation.vbg_shift_mv "" 2 1 mV 1 "extracted blocks"}
+    {"PTAT reading at 27 C, VDDA 3.0 V" macro tc.ptat_27_v vdd=3.0 4 1 V "" "extracted blocks"}
+    {"temperature error of the PTAT reading, VDDA 3.0 V" macro tc.ptat_error_c vdd=3.0 2 1 C "8 (project row)" "extracted blocks"}
+    {"temperature error of the PTAT reading, VDDA 3.6 V" macro tc.ptat_error_c vdd=3.6 2 1 C "8 (project row)" "extracted blocks"}
     {"VBG of the model against the transistors, -40 to 105 C" macro model.err_mv "" 3 1 mV 2 model}
     {"TC of the model, box, -40 to 105 C" macro model.tc_ppm "" 3 1 ppm/C 75 model}
     {"VBG of the model at 27 C" macro model.vbg_27_v "" 4 1 V "1.15 to 1.25" model}
 }
 
 set power_down {
-    {"VDDA current under PD" macro pd_release.pd_idda_ua "" 3 1 uA "1 (project row)" "extracted core"}
-    {"VBG under PD" macro pd_release.pd_vbg_mv "" 2 1 mV "10 (project row)" "extracted core"}
-    {"test buffer VDDA current, test mode off" macro isolation.tbuf_off_ua "" 2 1e3 nA "100 (project row)" "extracted core"}
-    {"TEST_OUT current, test mode off, pad forced 0 to VDDA" macro isolation.pad_leak_ua "" 2 1e3 nA "100 (project row)" "extracted core"}
+    {"VDDA current under PD" macro pd_release.pd_idda_ua "" 3 1 uA "1 (project row)" "extracted blocks"}
+    {"VBG under PD" macro pd_release.pd_vbg_mv "" 2 1 mV "10 (project row)" "extracted blocks"}
+    {"test buffer VDDA current, test mode off" macro isolation.tbuf_off_ua "" 2 1e3 nA "100 (project row)" "extracted blocks"}
+    {"TEST_OUT current, test mode off, pad forced 0 to VDDA" macro isolation.pad_leak_ua "" 2 1e3 nA "100 (project row)" "extracted blocks"}
 }
 
 set startup {
-    {"settling, 10 us VDDA ramp" macro ramp_fast.settle_us "" 3 1 us 50 "extracted core"}
-    {"settling, 1 ms VDDA ramp" macro ramp_slow.settle_us "" 3 1 us 50 "extracted core"}
-    {"settling after the release of PD" macro pd_release.settle_us "" 3 1 us 50 "extracted core"}
-    {"settling after a VDDD event, worst" macro vddd_loss.settle_us "" 3 1 us 50 "extracted core"}
-    {"VBG peak, 10 us VDDA ramp" macro ramp_fast.vbg_peak_v "" 4 1 V "1.32 (project row)" "extracted core"}
-    {"VBG peak, 1 ms VDDA ramp" macro ramp_slow.vbg_peak_v "" 4 1 V "1.32 (project row)" "extracted core"}
-    {"VBG peak, release of PD" macro pd_release.vbg_peak_v "" 4 1 V "1.32 (project row)" "extracted core"}
-    {"VBG peak, VDDD events" macro vddd_loss.vbg_peak_v "" 4 1 V "1.32 (project row)" "extracted core"}
+    {"settling, 10 us VDDA ramp" macro ramp_fast.settle_us "" 3 1 us 50 "extracted blocks"}
+    {"settling, 1 ms VDDA ramp" macro ramp_slow.settle_us "" 3 1 us 50 "extracted blocks"}
+    {"settling after the release of PD" macro pd_release.settle_us "" 3 1 us 50 "extracted blocks"}
+    {"settling after a VDDD event, worst" macro vddd_loss.settle_us "" 3 1 us 50 "extracted blocks"}
+    {"VBG peak, 10 us VDDA ramp" macro ramp_fast.vbg_peak_v "" 4 1 V "1.32 (project row)" "extracted blocks"}
+    {"VBG peak, 1 ms VDDA ramp" macro ramp_slow.vbg_peak_v "" 4 1 V "1.32 (project row)" "extracted blocks"}
+    {"VBG peak, release of PD" macro pd_release.vbg_peak_v "" 4 1 V "1.32 (project row)" "extracted blocks"}
+    {"VBG peak, VDDD events" macro vddd_loss.vbg_peak_v "" 4 1 V "1.32 (project row)" "extracted blocks"}
 }
 
 # The peak rows: every corner above 1.32 V is named with its figure.
@@ -347,7 +347,7 @@ proc sheet::procedure {report} {
 Each wait is the largest time over the corners of the run after which TEST_OUT stays
 within 0.5 mV of its settled value, counted from the select's rising TCK, rounded up to
 the next microsecond: [format %.2f $settle_vbg] us for VBG at $corner_vbg and [format %.2f $settle_vbe] us for Vbe1 at
-$corner_vbe (testmode bench, extracted core, TCK at 10 MHz). In that bench the off frame starts 41 us after
+$corner_vbe (testmode bench, extracted blocks, TCK at 10 MHz). In that bench the off frame starts 41 us after
 the VBG frame and the Vbe1 frame 4 us after the off frame; other spacing was not simulated.
 The test path runs from nominal devices there, and TEST_OUT reads within 0.5 mV only of its own
 settled value, which differs from the node by the test-path error.
@@ -445,7 +445,7 @@ proc sheet::windows {report} {
 mismatch, and widen each window by the error of the test path. The inputs, at 27 C:
 
 - VBG over the three corners at VDDA of 3.0 and 3.6 V: [{*}$v4 $vbg_low] to [{*}$v4 $vbg_high] V (tc
-  bench, vbg_27_v, extracted core).
+  bench, vbg_27_v, extracted blocks).
 - PTAT = VBG - [format %.4f [expr {1 + $r}]] Vbe1 at the same points: [{*}$v4 $ptat_low] to [{*}$v4 $ptat_high] V (tc bench, ptat_27_v).
 - Vbe1 = (VBG - PTAT) / [format %.4f [expr {1 + $r}]] at the same points: [{*}$v4 $vbe_low] to [{*}$v4 $vbe_high] V.
 - VBG mismatch: [{*}$mv $sigma_30] mV (top bench, 30 fixed-seed samples at tt) and [{*}$mv $sigma_200] mV (make
@@ -514,7 +514,7 @@ move. For example:
 proc sheet::ptat_error {report} {
     set error [all_values $report tc.ptat_error_c]
     set plain [all_values $report tc.ptat_plain_error_c]
-    format "Over -40 to 105 C this reading is within %.1f C of the true temperature at every corner\nand at VDDA of 3.0 and 3.6 V (tc bench, ptat_error_c, extracted core), against the project's own\nrow of 8 C. Read the same way, VBG - Vbe1 alone is off by up to %.1f C (ptat_plain_error_c)." \
+    format "Over -40 to 105 C this reading is within %.1f C of the true temperature at every corner\nand at VDDA of 3.0 and 3.6 V (tc bench, ptat_error_c, extracted blocks), against the project's own\nrow of 8 C. Read the same way, VBG - Vbe1 alone is off by up to %.1f C (ptat_plain_error_c)." \
         [tcl::mathfunc::max {*}$error] [tcl::mathfunc::max {*}$plain]
 }
 
@@ -554,7 +554,7 @@ if {[catch {
         @PROCEDURE@ [sheet::procedure $macro] \
         @WINDOWS@ [sheet::windows $macro] \
         @PTAT_ERROR@ [sheet::ptat_error $macro] \
-        @SIGMA@ [format "The mismatch sigma of VBG is %.2f mV over 30 fixed-seed samples at tt (top bench,\nextracted core), against the specification's 14 mV. A run of 200 samples outside CI (make\nmismatch) gave %.2f mV." [expr {1e3 * [sheet::row_figure $macro vbg_sigma]}] [expr {1e3 * $sheet::sigma_200}]]]
+        @SIGMA@ [format "The mismatch sigma of VBG is %.2f mV over 30 fixed-seed samples at tt (top bench,\nextracted blocks), against the specification's 14 mV. A run of 200 samples outside CI (make\nmismatch) gave %.2f mV." [expr {1e3 * [sheet::row_figure $macro vbg_sigma]}] [expr {1e3 * $sheet::sigma_200}]]]
 
     set channel [open $template r]
     set text [read $channel]

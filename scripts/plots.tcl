@@ -40,7 +40,7 @@ set key bottom right
 
 # VBG AGAINST TEMPERATURE, EXTRACTED CORE WITHOUT AND WITH ITS DUMMIES
 set panels {}
-foreach run [list $macro_run $core_run] config {fieref bgr_core} netlist {"extracted core" "extracted core, dummies kept"} {
+foreach run [list $macro_run $core_run] config {fieref bgr_core} netlist {"extracted blocks" "extracted core, dummies kept"} {
     set lines {}
     foreach corner $corners {
         foreach vdd {3.0 3.6} {
@@ -76,33 +76,33 @@ $settings
 [plot_lines $lines]"
 }
 
-corner_plot psrr psrr psrr.dat 1:2 "" {set title 'PSRR from VDDA to VBG, extracted core (fieref psrr bench)'
+corner_plot psrr psrr psrr.dat 1:2 "" {set title 'PSRR from VDDA to VBG, extracted blocks (fieref psrr bench)'
 set logscale x
 set format x '%.0s%c'
 set xlabel 'frequency (Hz)'
 set ylabel 'PSRR (dB)'
 set key top right}
 
-corner_plot noise noise noise.dat {1:($2*1e9)} "" {set title 'Output noise density at VBG, extracted core (fieref noise bench, .noise)'
+corner_plot noise noise noise.dat {1:($2*1e9)} "" {set title 'Output noise density at VBG, extracted blocks (fieref noise bench, .noise)'
 set logscale xy
 set format x '%.0s%c'
 set xlabel 'frequency (Hz)'
 set ylabel 'noise density (nV/rtHz)'
 set key top right}
 
-corner_plot startup_ramp ramp_fast settle.dat {($1*1e6):2} "VBG, " {set title 'Start-up, VDDA 0 to its corner value in 10 us, extracted core (fieref ramp_fast bench)'
+corner_plot startup_ramp ramp_fast settle.dat {($1*1e6):2} "VBG, " {set title 'Start-up, VDDA 0 to its corner value in 10 us, extracted blocks (fieref ramp_fast bench)'
 set xlabel 'time (us)'
 set ylabel 'VBG (V)'
 set xrange [0:40]}
 
 # PD falls at 100 us in the pd_release deck; time is counted from there.
-corner_plot startup_pd pd_release settle.dat {(($1-100e-6)*1e6):2} "VBG, " {set title 'Start-up on the release of PD, extracted core (fieref pd_release bench)'
+corner_plot startup_pd pd_release settle.dat {(($1-100e-6)*1e6):2} "VBG, " {set title 'Start-up on the release of PD, extracted blocks (fieref pd_release bench)'
 set xlabel 'time from the release (us)'
 set ylabel 'VBG (V)'
 set xrange [-5:40]}
 
 # The VBG frame starts at 80 us, the off frame at 121 us and the Vbe1 frame at 125 us.
-corner_plot testmode testmode glitch.dat {($1*1e6):3} "TEST_OUT, " {set title 'TEST_OUT, VBG then Vbe1 selected at 10 MHz, extracted core (fieref testmode bench)'
+corner_plot testmode testmode glitch.dat {($1*1e6):3} "TEST_OUT, " {set title 'TEST_OUT, VBG then Vbe1 selected at 10 MHz, extracted blocks (fieref testmode bench)'
 set xlabel 'time (us)'
 set ylabel 'TEST_OUT (V)'
 set key top right
