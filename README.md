@@ -11,9 +11,9 @@ of one rppd unit, in the counts of cells/bgr_core.counts (R1 26, R2 3, R3 152), 
 layout script, the schematic generator and the tc bench all read. A two-stage Miller
 amplifier drives VBG, and its output source follows a PTAT current reference that tracks the
 core's own load. The gates of that source and of the amplifier's tail reach the reference
-through an RC filter held to VDDA, so supply ripple above about 15 kHz does not move their
-currents; a clamp holds the second stage's gate near its threshold through the start-up,
-so VBG does not overshoot the 1.2 V domain. The test logic is synthesisable
+through an RC filter held to VDDA, so supply ripple above about 11 kHz (est.) does not
+move their currents; a clamp holds the second stage's gate near its threshold through the
+start-up, so VBG does not overshoot the 1.2 V domain. The test logic is synthesisable
 SystemVerilog behind four non-latching level shifters, taken through the stock OpenROAD
 flow, and a real-number SystemVerilog model, fitted at each corner to block simulations,
 stands for the macro in the logic's bench and in long records. bgr_core, bgr_amp, bgr_bias
