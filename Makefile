@@ -118,8 +118,8 @@ straps: netlists logic gds
 
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of crossings/fieref.toml, once before
-# the corners count as closed; not part of the test target. The last run took 12 minutes
-# with six ngspice at once (CORES=6); an operating point that searches for minutes can
+# the corners count as closed; not part of the test target. The last run took 22 minutes
+# with seven ngspice at once (CORES=7); an operating point that searches for minutes can
 # make it two or three times longer.
 CORES ?= 2
 crossings: netlists logic

@@ -59,8 +59,8 @@ CI (`.ci/run`, which runs `make` and then `make test`) ran on a clean clone of c
 dbde3f2 on 2026-12-26 in 28.6 minutes of wall time on 8 cores and exited 0. The commits
 after it change only this README, the datasheet, its generator and template (the netlist
 labels of its rows and the 200-sample mismatch figure) and the plots generated from that
-run's folders, the reasons in signoff/pending, and doc/ notes; no circuit, bench or
-configuration. Its last lines were
+run's folders, signoff/pending (its reasons, and a row for the crossings run outside CI),
+a comment in the Makefile, and doc/ notes; no circuit, bench or configuration. Its last lines were
 SIGNOFF PASS for all five configurations: fieref (the whole macro, 55 of 55 rows and 3 of
 3 planted faults), bgr_core, bgr_amp, bgr_bias and bgr_start (each drawn block's DRC,
 LVS and one row). The planted faults were caught 4 of 4: the start-up slip (no_pc_kick,
@@ -286,10 +286,11 @@ VBG stays below 1.32 V, the top of the 1.2 V domain of the column ADCs, through 
 start-up: its highest peak in the run is 1.234 V, on the 1 ms VDDA ramp at tt. Until the
 clamp on the second-stage gate went in, it overshot to 1.42 V on a 10 us VDDA ramp and
 1.43 V on the release of PD at ss_cold; doc/failures.md has the cause and the seven
-attempts. `make crossings` ran the circuit at the six crossing corners with the core
-extracted and the other blocks from their schematics (commit b877236, CG at 1.5 pF): 180
-rows met, none missed, VBG's highest peak 1.240 V at ff_wcs_hot (doc/crossings.md). It
-has not been run with the loop blocks drawn or with CG at 2.3 pF.
+attempts. `make crossings` ran the circuit at the six crossing corners with the four loop
+blocks drawn and extracted (commit dbde3f2): 175 rows met, none missed, VBG's highest peak
+1.236 V at ff_wcs_hot; the testmode bench did not run at ff_wcs_cold ("Timestep too
+small"), so its five rows there are unmeasured and stand in signoff/pending
+(doc/crossings.md).
 
 Start-up is slower with the source's gate filter: VBG comes within 1 % of its final value
 24 to 30 us after VDDA passes 3.0 V on the 10 us ramp and 28 to 34 us after the release of
