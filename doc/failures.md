@@ -604,3 +604,13 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
 - Kept: CG 32 x 48 um, 2.3 pF, so that the parasitic weighs less against it. The filter's
   corner moves from about 15 to about 11 kHz (est.) and its settling slows in proportion
   (figures in README from the CI run it names).
+
+## Test-mode transient lost at one crossing with the loop blocks drawn
+
+- Seen: `make crossings` at commit dbde3f2: the testmode bench stopped at ff_wcs_cold
+  with "Timestep too small" on node vdda at 256.2 us, 0.2 us into the frame that ends
+  test mode; it ran at the other five crossings and at the three CI corners.
+- Cause: not found yet. The deck co-simulates the logic, so it runs one analysis per
+  session and cannot retry with another step as the tc deck does.
+- Fix: none yet; the five rows stand unmeasured at that crossing in signoff/pending
+  (crossings_testmode_ff_wcs_cold).
