@@ -35,8 +35,9 @@ gds: $(GDS)
 build/gds/bgr_core.gds: cells/bgr_core.counts
 
 # Every drawn block: layout/BLOCK.py writes build/gds/BLOCK.gds and its report, which ends
-# with the dummies it drew (dummy_MODEL = N).
-build/gds/%.gds: layout/%.py layout/kit.py
+# with the dummies it drew (dummy_MODEL = N); the scripts check their resistors against
+# the block's netlist.
+build/gds/%.gds: layout/%.py layout/kit.py build/netlist/%.spice
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py >build/gds/$*.log
 	@cat build/gds/$*.log

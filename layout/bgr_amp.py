@@ -11,7 +11,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import ROOT, Kit, db, plot, um  # noqa: E402
+from kit import ROOT, Kit, db, plot, schematic_size, um  # noqa: E402
 
 OUTPUT = os.path.join(ROOT, "build", "gds", "bgr_amp.gds")
 
@@ -80,6 +80,12 @@ def top_via(k, x, y):
 
 
 def main():
+    # RF's segments and bends must add up to the schematic's RF as the kit's model reads a
+    # bent rppd, (b + 1) l + b (2 / 1.85 (w + 0.006) + ps) (LVS does not compare the bodies)
+    rf_w, rf_l = schematic_size("bgr_amp", "RF")
+    drawn_l = (RF_BENDS + 1) * RF_SEGMENT + RF_BENDS * (2 / 1.85 * (RF_W + 0.006) + RF_SPACE)
+    if abs(rf_w - RF_W) > 1e-3 or abs(rf_l - drawn_l) > 0.1:
+        raise SystemExit(f"RF is {rf_w} x {rf_l} um in the schematic, drawn {drawn_l:.2f} um long")
     k = Kit("bgr_amp")
     k.layers["TopVia1"] = k.layout.layer(125, 0)
     k.layers["TopMetal1"] = k.layout.layer(126, 0)

@@ -132,6 +132,10 @@ def levels(spans):
 
 
 def main():
+    # RB's units must add up to the schematic's single RB (LVS does not compare the bodies)
+    rb_w, rb_l = kit.schematic_size("bgr_bias", "RB")
+    if abs(rb_w - UNIT_W) > 1e-3 or abs(rb_l - RB_UNITS * UNIT_L) > 1e-3:
+        raise SystemExit(f"RB is {rb_w} x {rb_l} um in the schematic, drawn {RB_UNITS} x {UNIT_L} um units of {UNIT_W} um")
     b = Bias()
     k = b.k
 

@@ -155,3 +155,18 @@ def plot(gds, path):
     view.set_config("text-visible", "false")
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     view.save_image(path, 900, 900)
+
+
+def schematic_size(cell, device):
+    """A device's w and l in um from the block's xschem netlist (build/netlist/CELL.spice),
+    so that a script can stop when its drawing no longer adds up to the schematic: LVS does
+    not compare resistor bodies."""
+    path = os.path.join(ROOT, "build", "netlist", f"{cell}.spice")
+    if not os.path.exists(path):
+        raise SystemExit(f"{path} is missing: make netlists first")
+    for line in open(path):
+        words = line.split()
+        if words and words[0].upper() == f"X{device}".upper():
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            return float(values["w"]) * 1e6, float(values["l"]) * 1e6
+    raise SystemExit(f"{path} has no device {device}")
