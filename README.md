@@ -69,6 +69,12 @@ at pd_release), the key check (key_check, at the logic bench), the layout slip
 model's own TC). signoff/pending lists one aim of the project beyond the specification,
 unmet, and one item of the sign-off tool (below).
 
+CI ran once more on a clean clone of commit c5c4a37, whose layout scripts of bgr_amp and
+bgr_bias check RF's and RB's drawn length against the netlist (the drawing is the same), in
+30.6 minutes, over the 30-minute aim:
+SIGNOFF PASS on all five configurations, and fieref's spec/table.md equal to the one below
+to the printed digits.
+
 The first table is spec/table.md of signoff/fieref.toml in that run. Every analog figure
 in it comes from the whole macro in ngspice with bgr_core, bgr_amp, bgr_bias and bgr_start
 from their extractions (Magic, capacitance only, their shorted dummies left out) and
