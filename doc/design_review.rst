@@ -5,8 +5,9 @@ The plan was reviewed before design against the specification. Findings 1 to 10 
 those of the design review of the plan; R2.1 and R2.2 come from a second reading of it.
 Findings 11 to 15 come from the review of the drawn core, the model and CI time, 16
 to 21 from the review of the macro on its drawn core, its output current and its supply
-rejection, and 22 to 24 from the review of the output-stage repair. M1 to M6 come from
-the review of the first cut on the schematic.
+rejection, 22 to 24 from the review of the output-stage repair, and 25, whose fix is in
+the datasheet alone, from a reading of its pass windows. M1 to M6 come from the review of
+the first cut on the schematic.
 Each fix was taken into the plan and then into the circuit. The last column names the
 bench or run that covers the fix. Benches in it run at every corner in CI unless the
 column says otherwise.
@@ -263,6 +264,12 @@ column says otherwise.
      - Rows psrr_op, noise_op, loop_op, buf_loop_op, model_psrr_op and startup_crossing (at
        most 0.1 mV) at every corner; the model bench also stops above 0.1 mV; CI run of
        commit bb2066e.
+   * - 25
+     - The pass windows took e, the nominal-device test-path bound, as a real part's error;
+       the buffer's offset mismatch is not in e.
+     - serious
+     - The datasheet says what the windows leave out.
+     - None: no bench runs the test path with mismatch.
    * - M1
      - Noise at ff_hot read 536 nV/rtHz against 600, an 11 % margin.
      - minor

@@ -385,9 +385,10 @@ proc sheet::range {values} {
     list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
 }
 
-# Windows of the readings at 27 C: the corner spread at 27 C, k sigma of mismatch and the
-# test-path error on each side; VBG's window is then held inside the specification's
-# 1.15 to 1.25 V less that error.
+# Windows of the readings at 27 C: the corner spread at 27 C, k sigma of the bandgap loop's
+# mismatch and e on each side, where e is the specification's bound on the test path with
+# nominal devices (the buffer's offset mismatch is not in e); VBG's window is then held
+# inside the specification's 1.15 to 1.25 V less e.
 proc sheet::windows {report} {
     variable corners
     set r $::r1_r3
@@ -442,7 +443,8 @@ proc sheet::windows {report} {
     set mv {apply {{value} {format %.2f [expr {1e3 * $value}]}}}
     set v4 {apply {{value} {format %.4f $value}}}
     set text "We pass every part that lies within the corners of the run and $k standard deviations of
-mismatch, and widen each window by the error of the test path. The inputs, at 27 C:
+the bandgap loop's mismatch, read through a test path with nominal devices, and widen each
+window by the error of that test path. The inputs, at 27 C:
 
 - VBG over the three corners at VDDA of 3.0 and 3.6 V: [{*}$v4 $vbg_low] to [{*}$v4 $vbg_high] V (tc
   bench, vbg_27_v, extracted blocks).
@@ -457,9 +459,11 @@ mismatch, and widen each window by the error of the test path. The inputs, at 27
   [{*}$mv $sigma_current] mV. We add both: sigma_Vbe1 = [{*}$mv $sigma_vbe] mV.
 - PTAT mismatch: at most sigma + [format %.4f [expr {1 + $r}]] sigma_Vbe1 = [{*}$mv $sigma_ptat] mV.
 - Test path: the specification bounds |TEST_OUT - node| by e = [{*}$mv $error] mV. The testmode bench
-  reads at most [format %.2f [tcl::mathfunc::max {*}$measured]] mV with nominal devices; the buffer's own offset mismatch is not
-  simulated, so we use e. PTAT comes from two readings and errs by at most
-  (2 + R1/R3) e = [{*}$mv $error_ptat] mV.
+  reads at most [format %.2f [tcl::mathfunc::max {*}$measured]] mV with nominal devices. e bounds the test path with nominal
+  devices only. The buffer's own offset mismatch is not in e and can exceed it, so a part
+  within the corners and $k standard deviations can read outside these windows, and the VBG
+  window does not keep out every part outside 1.15 to 1.25 V. With nominal devices PTAT,
+  which comes from two readings, errs by at most (2 + R1/R3) e = [{*}$mv $error_ptat] mV.
 
 | reading | corner spread, +-$k sigma, +-e | the specification's window less e | window at 27 C |
 |---|---|---|---|

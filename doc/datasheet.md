@@ -231,7 +231,8 @@ the test_out_peak row). Its highest level in the run is 1.232 V at ss_cold, insi
 ### Pass windows at the tester's temperature
 
 We pass every part that lies within the corners of the run and 4 standard deviations of
-mismatch, and widen each window by the error of the test path. The inputs, at 27 C:
+the bandgap loop's mismatch, read through a test path with nominal devices, and widen each
+window by the error of that test path. The inputs, at 27 C:
 
 - VBG over the three corners at VDDA of 3.0 and 3.6 V: 1.2160 to 1.2264 V (tc
   bench, vbg_27_v, extracted blocks).
@@ -246,9 +247,11 @@ mismatch, and widen each window by the error of the test path. The inputs, at 27
   0.37 mV. We add both: sigma_Vbe1 = 1.02 mV.
 - PTAT mismatch: at most sigma + 1.1711 sigma_Vbe1 = 9.84 mV.
 - Test path: the specification bounds |TEST_OUT - node| by e = 4.00 mV. The testmode bench
-  reads at most 0.43 mV with nominal devices; the buffer's own offset mismatch is not
-  simulated, so we use e. PTAT comes from two readings and errs by at most
-  (2 + R1/R3) e = 8.68 mV.
+  reads at most 0.43 mV with nominal devices. e bounds the test path with nominal
+  devices only. The buffer's own offset mismatch is not in e and can exceed it, so a part
+  within the corners and 4 standard deviations can read outside these windows, and the VBG
+  window does not keep out every part outside 1.15 to 1.25 V. With nominal devices PTAT,
+  which comes from two readings, errs by at most (2 + R1/R3) e = 8.68 mV.
 
 | reading | corner spread, +-4 sigma, +-e | the specification's window less e | window at 27 C |
 |---|---|---|---|
