@@ -60,8 +60,9 @@ dbde3f2 on 2026-12-26 in 28.6 minutes of wall time on 8 cores and exited 0. The 
 after it change only this README, the datasheet, its generator and template (the netlist
 labels of its rows, the 200-sample mismatch figure and what the pass windows leave out)
 and the plots generated from that run's folders, signoff/pending (its reasons, and a row
-for the crossings run outside CI), a comment in the Makefile, and doc/ notes; no circuit,
-bench or configuration. Its last lines were
+for the crossings run outside CI), a comment in the Makefile, and doc/ notes, and then
+commit c5c4a37's check of RF's and RB's drawn length in the layout scripts with the
+Makefile rule it needs (below); no circuit, bench or configuration. Its last lines were
 SIGNOFF PASS for all five configurations: fieref (the whole macro, 55 of 55 rows and 3 of
 3 planted faults), bgr_core, bgr_amp, bgr_bias and bgr_start (each drawn block's DRC,
 LVS and one row). The planted faults were caught 4 of 4: the start-up slip (no_pc_kick,
