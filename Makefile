@@ -37,9 +37,15 @@ build/gds/bgr_core.gds: cells/bgr_core.counts
 # Every drawn block: layout/BLOCK.py writes build/gds/BLOCK.gds and its report, which ends
 # with the dummies it drew (dummy_MODEL = N); the scripts check their resistors against
 # the block's netlist.
+# The kit's PCell library writes its preprocessed modules into the temp folder under fixed
+# names and deletes them once loaded, so two scripts started together (the planted faults'
+# builds run side by side) delete each other's files: each run gets a temp folder of its own.
+LAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/$*.py
+LAYOUT_END = status=$$?; rm -rf $$tmp; exit $$status
+
 build/gds/%.gds: layout/%.py layout/kit.py build/netlist/%.spice
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/$*.py >build/gds/$*.log
+	$(LAYOUT_RUN) >build/gds/$*.log; $(LAYOUT_END)
 	@cat build/gds/$*.log
 
 # Each block's extraction for simulation: Magic's netlist through signoff, less the dummies
@@ -54,7 +60,7 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice scripts/dummies.tcl
 layout-plot: $(DRAWN:%=doc/plots/%_layout.png)
 
 doc/plots/%_layout.png: build/gds/%.gds
-	$(PYTHON_EXE) layout/$*.py --plot $@
+	$(LAYOUT_RUN) --plot $@; $(LAYOUT_END)
 
 # TYPICAL TOP BENCH
 # The top bench simulates the drawn blocks from their extractions, so it needs the GDS and pex.

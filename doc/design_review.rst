@@ -124,7 +124,7 @@ column says otherwise.
        bandgap blocks; the test path from a DC sweep of tmux and tbuf. scripts/model_bench.tcl
        takes these devices from the netlist; no figure of the whole-macro run enters the
        model.
-     - model prints err_mv, the largest |VBG model - transistors| over -40 to 105 C (locked
+     - model prints err_mv, the largest \|VBG model - transistors\| over -40 to 105 C (locked
        row model_agreement, 2 mV), at every corner, and ptat_error_c (row model_ptat).
    * - 12
      - A 7:1 cluster slip moves both the model and the transistors, so err_mv cannot catch

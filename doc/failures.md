@@ -614,3 +614,20 @@ Each failure met while bringing up the first cut, with its cause and the fix tak
   session and cannot retry with another step as the tc deck does.
 - Fix: none yet; the five rows stand unmeasured at that crossing in signoff/pending
   (crossings_testmode_ff_wcs_cold).
+
+## Planted fault's build lost to the kit's PCell library
+
+- Seen: CI on commit 640eb5b failed in fieref's faults group, and so did a rerun on a
+  clean clone (SIGNOFF FAIL fieref: faults 2 of 3). The build of no_pc_kick (`make
+  netlists pex` in a patched copy) stopped in layout/bgr_bias.py, where the kit's PCell
+  library, while loading, could not delete /tmp/rfnmosHV_code_pre.py. An earlier clean-clone
+  run of the same commit had passed.
+- Cause: the kit's library writes each preprocessed PCell module into the temp folder
+  under a fixed name and deletes it once loaded. signoff builds the planted faults side by
+  side, and no_pc_kick and model_cluster each redraw a block, so two layout scripts loaded
+  the library at once and one deleted the other's file. By hand: four imports of the
+  library at once, ten times, failed 10 of 40 with one temp folder and 0 of 40 with a
+  folder each.
+- Fix: the Makefile starts every layout script with a temp folder of its own (mktemp -d,
+  removed after the run). `make -j4 gds` from no GDS then drew all four blocks three times
+  out of three.
