@@ -62,7 +62,8 @@ labels of its rows, the 200-sample mismatch figure and what the pass windows lea
 and the plots generated from that run's folders, signoff/pending (its reasons, and a row
 for the crossings run outside CI), a comment in the Makefile, and doc/ notes, and then
 commit c5c4a37's check of RF's and RB's drawn length in the layout scripts with the
-Makefile rule it needs (below); no circuit, bench or configuration. Its last lines were
+Makefile rule it needs, and commit 8a615fb's temp folder for each layout script (both
+below); no circuit, bench or configuration. Its last lines were
 SIGNOFF PASS for all five configurations: fieref (the whole macro, 55 of 55 rows and 3 of
 3 planted faults), bgr_core, bgr_amp, bgr_bias and bgr_start (each drawn block's DRC,
 LVS and one row). The planted faults were caught 4 of 4: the start-up slip (no_pc_kick,
@@ -77,9 +78,21 @@ bgr_bias check RF's and RB's drawn length against the netlist (the drawing is th
 SIGNOFF PASS on all five configurations, and fieref's spec/table.md equal to the one below
 to the printed digits.
 
-The first table is spec/table.md of signoff/fieref.toml in that run. Every analog figure
-in it comes from the whole macro in ngspice with bgr_core, bgr_amp, bgr_bias and bgr_start
-from their extractions (Magic, capacitance only, their shorted dummies left out) and
+CI on commit 640eb5b failed, and so did a rerun of it on a clean clone: fieref's planted
+fault no_pc_kick could not be built (SIGNOFF FAIL fieref, faults 2 of 3), because two
+layout scripts loading the kit's PCell library at once deleted each other's temporary
+files (Design failures, "Planted fault's build lost to the kit's PCell library"). Commit
+8a615fb starts each layout script with a temp folder of its own. CI then ran on a clean
+clone of commit 8a615fb, with a read-only copy of the locked limits beside it, in 69.2
+minutes on 8 cores and exited 0: SIGNOFF PASS on all five configurations, the lock check
+passed in each, fieref's 3 of 3 planted faults were caught, and fieref's spec/table.md
+was equal to the one below to the printed digits. The 30-minute aim was missed: fieref's
+spec group alone took 2630 s, while the whole run of commit dbde3f2, with the same
+circuit and benches, took 28.6 minutes; the cause was not looked into.
+
+The first table is spec/table.md of signoff/fieref.toml in the run of commit dbde3f2.
+Every analog figure in it comes from the whole macro in ngspice with bgr_core, bgr_amp,
+bgr_bias and bgr_start from their extractions (Magic, capacitance only, their shorted dummies left out) and
 ls_up, tmux and tbuf from their schematics, netlisted by xschem, with estimated wire
 loads on the nets between blocks. signoff writes "on the schematic" in the status column
 because those three blocks are not drawn yet. The model rows compare the real-number
