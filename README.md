@@ -83,21 +83,22 @@ fault no_pc_kick could not be built (SIGNOFF FAIL fieref, faults 2 of 3), becaus
 layout scripts loading the kit's PCell library at once deleted each other's temporary
 files (Design failures, "Planted fault's build lost to the kit's PCell library"). Commit
 8a615fb starts each layout script with a temp folder of its own. CI then ran on a clean
-clone of commit 8a615fb, with a read-only copy of the locked limits beside it, in 69.2
-minutes on 8 cores and exited 0: SIGNOFF PASS on all five configurations, the lock check
-passed in each, fieref's 3 of 3 planted faults were caught, and fieref's spec/table.md
-was equal to the one below to the printed digits. The 30-minute aim was missed: fieref's
-spec group alone took 2630 s, while the whole run of commit dbde3f2, with the same
-circuit and benches, took 28.6 minutes; the cause was not looked into.
+clone of commit 8a615fb, with a read-only copy of the shared documents and locked limits
+beside it, in 69.2 minutes on 8 cores and exited 0: SIGNOFF PASS on all five
+configurations, the lock check passed in each, fieref's 3 of 3 planted faults were caught,
+and fieref's spec/table.md was equal to the one below to the printed digits. The 30-minute
+aim was missed: fieref's spec group alone took 2630 s, while the whole run of commit
+dbde3f2, with the same circuit and benches, took 28.6 minutes; the cause was not looked
+into.
 
 The first table is spec/table.md of signoff/fieref.toml in the run of commit dbde3f2.
 Every analog figure in it comes from the whole macro in ngspice with bgr_core, bgr_amp,
-bgr_bias and bgr_start from their extractions (Magic, capacitance only, their shorted dummies left out) and
-ls_up, tmux and tbuf from their schematics, netlisted by xschem, with estimated wire
-loads on the nets between blocks. signoff writes "on the schematic" in the status column
-because those three blocks are not drawn yet. The model rows compare the real-number
-model with that netlist; the logic rows come from the Icarus benches of the RTL with the
-model on its outputs, and the flow rows from the stock OpenROAD flow.
+bgr_bias and bgr_start from their extractions (Magic, capacitance only, their shorted
+dummies left out) and ls_up, tmux and tbuf from their schematics, netlisted by xschem,
+with estimated wire loads on the nets between blocks. signoff writes "on the schematic" in
+the status column because those three blocks are not drawn yet. The model rows compare the
+real-number model with that netlist; the logic rows come from the Icarus benches of the
+RTL with the model on its outputs, and the flow rows from the stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
